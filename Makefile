@@ -1,0 +1,102 @@
+# goldcrest-sar build and checks
+
+PDK_ROOT ?= /opt/pdk
+CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIBERTY := $(CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELL_SPICE := $(CELLS)/spice/sky130_fd_sc_hd.spice
+DONT_USE := -dont_use *lpflow* -dont_use *probe*
+
+RTL := rtl/sar_ctrl.sv
+COSIM := build/cosim/sar_cosim.so
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+CONFIG := signoff/goldcrest.toml
+
+.PHONY: all setup cosim synth gmid test pytest test-logic test-gates sine signoff clean
+
+all: cosim synth
+
+# Python environment for the tests and the benches' post scripts
+setup: $(VENV)/.done
+
+$(VENV)/.done:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q numpy pytest matplotlib
+	touch $@
+
+# d_cosim library through ngspice's vlnggen
+# vlnggen names its output after a source ending in .v, so the wrapper is
+# linked under that name and read as SystemVerilog.
+cosim: $(COSIM)
+
+$(COSIM): rtl/sar_cosim.sv $(RTL)
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	ln -s ../../rtl/sar_cosim.sv build/cosim/sar_cosim.v
+	cd build/cosim && ngspice vlnggen -- -sv --top-module sar_cosim sar_cosim.v ../../$(RTL) > vlnggen.log 2>&1
+	test -f $(COSIM) || { tail -20 build/cosim/vlnggen.log; exit 1; }
+	@echo "built $(COSIM)"
+
+# Synthesis to sky130_fd_sc_hd and a SPICE netlist
+synth: build/synth/sar_ctrl.sp
+
+build/synth/sar_ctrl.sp: $(RTL) scripts/yosys_to_spice.py
+	mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -p " \
+	    read_liberty -lib $(LIBERTY); \
+	    read_verilog -sv -DSYNTHESIS $(RTL); \
+	    synth -top sar_ctrl -flatten; \
+	    dfflibmap -liberty $(LIBERTY) $(DONT_USE); \
+	    abc -liberty $(LIBERTY) $(DONT_USE); \
+	    hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	    opt_clean -purge; \
+	    tee -o build/synth/stat.txt stat -liberty $(LIBERTY); \
+	    write_verilog -noattr build/synth/sar_ctrl.v; \
+	    write_json build/synth/sar_ctrl.json"
+	python3 scripts/yosys_to_spice.py build/synth/sar_ctrl.json $(CELL_SPICE) build/synth/sar_ctrl.sp
+
+# gm/ID tables at the three corners
+gmid:
+	@for corner in "tt tt 27" "slow_cold ss -40" "fast_hot ff 85"; do \
+	    set -- $$corner; \
+	    mkdir -p build/gmid/$$1; \
+	    echo ".lib \"$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" $$2" > build/gmid/$$1/models.inc; \
+	    echo ".temp $$3" > build/gmid/$$1/temp.inc; \
+	    echo "sweeping gm/ID at $$1"; \
+	    (cd build/gmid/$$1 && ngspice -b ../../../benches/gmid.sp > gmid.log 2>&1) || exit 1; \
+	done
+
+# Tests
+test: setup all pytest test-logic test-gates
+
+pytest: setup
+	$(PYTHON) -m pytest -v tests
+
+test-logic:
+	mkdir -p build/tests
+	iverilog -g2012 -o build/tests/sar_ctrl_tb tests/logic/sar_ctrl_tb.sv $(RTL)
+	vvp -n build/tests/sar_ctrl_tb | tee build/tests/sar_ctrl_tb.log
+	grep -qx PASS build/tests/sar_ctrl_tb.log
+
+test-gates: build/synth/sar_ctrl.sp
+	mkdir -p build/tests
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/tests/sar_ctrl_gates \
+	    tests/logic/sar_ctrl_tb.sv build/synth/sar_ctrl.v \
+	    $(CELLS)/verilog/primitives.v $(CELLS)/verilog/sky130_fd_sc_hd.v
+	vvp -n build/tests/sar_ctrl_gates | tee build/tests/sar_ctrl_gates.log
+	grep -qx PASS build/tests/sar_ctrl_gates.log
+
+# Whole-circuit sine at the typical corner
+sine: setup all
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) sine --corner tt
+	@sed -n '/t_sample_us/,$$p' build/signoff/goldcrest.sim.sine/spec/sine/tt/run.log
+
+# Sign-off of every configuration
+signoff: setup all
+	@for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

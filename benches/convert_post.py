@@ -1,0 +1,110 @@
+# Whole-circuit code checks
+"""Pairs each DONE with its sampling instant and judges the codes.
+
+Reads the tables that the whole-circuit decks write into their run folder:
+samples.tsv (t_sample), done.tsv (t_done d9 .. d0) and stimulus.tsv.
+"""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
+BITS = [f"d{index}" for index in range(9, -1, -1)]
+
+
+def reported_codes(folder):
+    """Return (sampling instants, codes) of every conversion that raised DONE."""
+    samples = measure.read_table(os.path.join(folder, "samples.tsv"), ["t_sample"])["t_sample"]
+    done = measure.read_table(os.path.join(folder, "done.tsv"), ["t_done"] + BITS)
+    codes = measure.bits_to_codes(np.column_stack([done[name] for name in BITS]))
+    instants = []
+    for t_done in done["t_done"]:
+        earlier = samples[samples < t_done]
+        if earlier.size == 0:
+            raise measure.MeasurementError(f"DONE at {t_done:.4g} s has no sampling instant before it")
+        instants.append(earlier.max())
+    return np.array(instants), codes
+
+
+def judge_sine(folder, minimum_conversions):
+    stimulus = measure.read_table(os.path.join(folder, "stimulus.tsv"), ["frequency", "amplitude"])
+    frequency = float(stimulus["frequency"][0])
+    amplitude = float(stimulus["amplitude"][0])
+    instants, codes = reported_codes(folder)
+    if codes.size < minimum_conversions:
+        raise measure.MeasurementError(f"only {codes.size} conversions raised DONE, expected {minimum_conversions}")
+    fitted, residuals = measure.sine_fit(instants, codes, frequency)
+    print(f"{'t_sample_us':>12} {'code':>6} {'fit':>9} {'error':>7}")
+    for instant, code, fit, error in zip(instants, codes, fitted, residuals):
+        print(f"{instant * 1e6:12.4f} {code:6d} {fit:9.2f} {error:7.2f}")
+    span = (fitted.max() - fitted.min()) / 2 * measure.LSB_VOLTS
+    print(f"fitted_amplitude_v = {span:.4f}")
+    print(f"stimulus_amplitude_v = {amplitude:.4f}")
+    print(f"conversions = {codes.size}")
+    print(f"max_error_lsb = {measure.worst(residuals):.3f}")
+
+
+def judge_levels(folder, minimum_conversions):
+    windows = measure.read_table(os.path.join(folder, "stimulus.tsv"), ["t_start", "t_end", "level", "role"])
+    instants, codes = reported_codes(folder)
+    if codes.size < minimum_conversions:
+        raise measure.MeasurementError(f"only {codes.size} conversions raised DONE, expected {minimum_conversions}")
+    levels, roles = [], []
+    for instant in instants:
+        inside = (windows["t_start"] <= instant) & (instant < windows["t_end"])
+        if inside.sum() != 1:
+            raise measure.MeasurementError(f"sampling instant {instant:.4g} s lies in {inside.sum()} level windows")
+        levels.append(float(windows["level"][inside][0]))
+        roles.append(int(windows["role"][inside][0]))
+    levels, roles = np.array(levels), np.array(roles)
+
+    # role 0: fitted level, 1: over-range, 2: repeat of the first level
+    fitted = roles == 0
+    if fitted.sum() < 3:
+        raise measure.MeasurementError("fewer than three fitted levels were converted")
+    residuals = measure.endpoint_fit(levels[fitted], codes[fitted])
+    print(f"{'level_v':>9} {'role':>4} {'code':>6}")
+    for level, role, code in zip(levels, roles, codes):
+        print(f"{level:9.5f} {role:4d} {code:6d}")
+
+    over = roles == 1
+    if over.sum() != 2:
+        raise measure.MeasurementError(f"expected two over-range conversions, got {over.sum()}")
+    expected = np.where(levels[over] > 0, 1023, 0)
+    overrange_error = int(np.abs(codes[over] - expected).sum())
+
+    repeat = np.flatnonzero(roles == 2)
+    first = np.flatnonzero(fitted)
+    if repeat.size != 1:
+        raise measure.MeasurementError("expected one repeat of the first level")
+    if abs(levels[repeat[0]] - levels[first[0]]) > 1e-6:
+        raise measure.MeasurementError("the repeated level differs from the first")
+    first_done_delta = abs(int(codes[first[0]]) - int(codes[repeat[0]]))
+
+    print(f"overrange_error_codes = {overrange_error}")
+    print(f"first_done_delta_lsb = {first_done_delta}")
+    print(f"max_error_lsb = {measure.worst(residuals):.3f}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("kind", choices=["sine", "levels"])
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--conversions", type=int, required=True, help="least number of DONE pulses")
+    arguments = parser.parse_args()
+    try:
+        if arguments.kind == "sine":
+            judge_sine(arguments.folder, arguments.conversions)
+        else:
+            judge_levels(arguments.folder, arguments.conversions)
+    except (measure.MeasurementError, OSError) as error:
+        measure.fail(str(error))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,170 @@
+Comparator history shift by bisection
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../cells/comparator.sp
+
+.param pre=0.1 vtest=0 skew=0 tehigh=0
+.param half=104.1667n
+
+* supplies
+VDD vdd 0 {vdd}
+VDDP vddp 0 {vdd}
+
+* bias current, standing in for the bias cell designed elsewhere
+IBIAS vdd ibias DC 0.5u
+
+* clock phases through kit buffers
+* TE covers the low half before each strobe and can fall early by skew, or stay high.
+* The buffers fall faster than they rise, so 0.65 ns at the sources gives at least
+* 0.5 ns at the comparator pins, printed as skew_applied_ns.
+VTE tea 0 PULSE({tehigh*vdd} {vdd} 200n 0.1n 0.1n {half - 0.1n - skew} {2*half})
+VST sta 0 PULSE(0 {vdd} {200n + half - 0.05n} 0.1n 0.1n {half - 0.1n} {2*half})
+XBTE tea 0 0 vdd vdd te sky130_fd_sc_hd__buf_2
+XBST sta 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
+
+* sampling switch sets the 0.9 V common mode until 150 ns
+VSMP smpa 0 PULSE({vdd} 0 150n 0.2n 0.2n 1u 2u)
+VSMPB smpba 0 PULSE(0 {vdd} 150n 0.2n 0.2n 1u 2u)
+XBSMP smpa 0 0 vdd vdd smp sky130_fd_sc_hd__buf_2
+XBSMPB smpba 0 0 vdd vdd smpb sky130_fd_sc_hd__buf_2
+VCM cm 0 0.9
+XSNP cm smp inp 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XSPP cm smpb inp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XSNN cm smp inn 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XSPN cm smpb inn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* bottom-plate drive: preceding trial from 200 ns, test trial from the second te
+VBP botpa 0 PWL(0 0.5 200n 0.5 201n {0.5 + pre/2} {200n + 2*half} {0.5 + pre/2} {201n + 2*half} {0.5 + vtest/2})
+VBN botna 0 PWL(0 0.5 200n 0.5 201n {0.5 - pre/2} {200n + 2*half} {0.5 - pre/2} {201n + 2*half} {0.5 - vtest/2})
+RBP botpa botp 100
+RBN botna botn 100
+
+* array capacitance C_T of each side
+XCTP inp botp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCTN inn botn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+XDUT inp inn te strobe ibias cmp vddp vdd 0 comparator
+
+* logic input as the decision's load
+XLOAD cmp 0 0 vdd vdd cmpbuf sky130_fd_sc_hd__buf_2
+
+.control
+set num_threads=1
+save v(cmp) v(vdd) v(te) v(strobe)
+set appliedval = "0"
+let shifts = vector(3)
+let trips = vector(6)
+let failed = 0
+let variant = 0
+
+* run the nominal, TE-held-high and skewed cases
+foreach mode nominal te_high skew
+  if variant = 1
+    alterparam tehigh = 1
+    alterparam skew = 0
+  else
+    alterparam tehigh = 0
+  end
+  if variant = 2
+    alterparam skew = 0.65n
+  end
+  let side = 0
+  foreach pre 0.1 -0.1
+    alterparam pre = $pre
+    let low = -19.7m
+    let high = 20.3m
+
+    * bisect the test input, 13 steps
+    let step = 0
+    while step < 13
+      let mid = (low + high)/2
+      alterparam vtest = $&mid
+      reset
+      tran 0.05n 610n
+      let first = -1
+      let second = -1
+      let supply = -1
+      meas tran first find v(cmp) at=400n > /dev/null
+      meas tran second find v(cmp) at=600n > /dev/null
+      meas tran supply find v(vdd) at=10n > /dev/null
+
+      * record the applied skew once
+      if (variant = 2) and (step = 0)
+        let middle = supply/2
+        meas tran tefall when v(te)=$&middle fall=1 > /dev/null
+        meas tran strise when v(strobe)=$&middle rise=1 > /dev/null
+        let applied = (strise - tefall)*1e9
+        set appliedval = "$&applied"
+      end
+      set firstval = "$&first"
+      set secondval = "$&second"
+      set supplyval = "$&supply"
+      destroy all
+      let first = $firstval
+      let second = $secondval
+      let supply = $supplyval
+
+      * check both decisions before using them
+      if supply < -0.5
+        let failed = failed + 1
+      end
+      if first < -0.5
+        let failed = failed + 1
+      end
+      if second < -0.5
+        echo "history: $mode pre=$pre step $&step measure failed"
+        let failed = failed + 1
+      end
+      let firstbit = first gt supply/2
+      let wanted = $pre gt 0
+      if firstbit <> wanted
+        echo "history: $mode pre=$pre preceding decision wrong"
+        let failed = failed + 1
+      end
+      let levelok = (second lt 0.2*supply) or (second gt 0.8*supply)
+      if levelok = 0
+        echo "history: $mode pre=$pre step $&step undecided output $&second"
+        let failed = failed + 1
+      end
+      if second > supply/2
+        let high = mid
+      else
+        let low = mid
+      end
+      echo "history: $mode pre=$pre step $&step vtest=$&mid cmp=$&second"
+      let step = step + 1
+    end
+
+    * trip point must lie inside the search range
+    let trip = (low + high)/2
+    if (trip lt -19.6m) or (trip gt 20.2m)
+      echo "history: $mode pre=$pre trip point outside the search range"
+      let failed = failed + 1
+    end
+    let trips[2*variant + side] = trip
+    let side = side + 1
+  end
+  let shifts[variant] = abs(trips[2*variant] - trips[2*variant + 1])*1e3
+  let variant = variant + 1
+end
+
+* report, spoiling the figures if any run failed
+if failed > 0
+  echo "history: $&failed failed checks"
+  let shifts = shifts + 1000
+end
+let shift = shifts[0]
+let shift_te = shifts[1]
+let shift_skew = shifts[2]
+let trip_pos = trips[0]*1e3
+let trip_neg = trips[1]*1e3
+echo "trip_after_pos_mv = $&trip_pos"
+echo "trip_after_neg_mv = $&trip_neg"
+echo "shift_mv = $&shift"
+echo "shift_te_high_mv = $&shift_te"
+echo "shift_skew_mv = $&shift_skew"
+let resolution = 40/2^13
+echo "resolution_mv = $&resolution"
+echo "failed_checks = $&failed"
+echo "skew_applied_ns = $appliedval"
+.endc
+.end

@@ -1,0 +1,56 @@
+Preamplifier gain, output common mode and time constant
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../cells/preamp.sp
+.include ../cells/latch.sp
+
+* supplies
+VDD vdd 0 {vdd}
+VDDP vddp 0 {vdd}
+
+* bias current, standing in for the bias cell
+IBIAS vdd ibias DC 0.5u
+
+* enable held on through kit buffers
+XBEN vdd 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+XBENB 0 0 0 vdd vdd enb sky130_fd_sc_hd__buf_2
+
+* differential input, -1 mV stepping to +1 mV at 300 ns, 1 kohm source
+VINP srcp 0 PWL(0 0.8995 300n 0.8995 300.2n 0.9005) AC 0.5
+VINN srcn 0 PWL(0 0.9005 300n 0.9005 300.2n 0.8995) AC 0.5 180
+RINP srcp inp 1k
+RINN srcn inn 1k
+
+XDUT inp inn outp outn en enb ibias vddp 0 preamp
+
+* latch load in reset
+XLOAD outp outn 0 q qb valid vdd 0 latch
+
+.control
+set num_threads=1
+save v(outp) v(outn) i(VDDP) v(inp) i(VINP)
+tran 0.02n 600n
+
+* measure before and after the step
+let vd = v(outp) - v(outn)
+meas tran before find vd at=295n
+meas tran after find vd at=595n
+meas tran cm find v(outp) at=295n
+meas tran cmn find v(outn) at=295n
+meas tran tail_a avg i(VDDP) from=200n to=295n
+let gain = (after - before)/2m
+let out_cm = (cm + cmn)/2
+let target = before + 0.632*(after - before)
+meas tran t63 when vd=$&target rise=1 from=300.1n
+let tau_ns = (t63 - 300.1n)*1e9
+let tail_ua = -tail_a*1e6
+echo "gain = $&gain"
+echo "out_cm_v = $&out_cm"
+echo "tau_ns = $&tau_ns"
+echo "tail_ua = $&tail_ua"
+
+* input capacitance per side for a differential signal, part of C_p
+ac lin 1 1Meg 1Meg
+let cin = imag(-i(VINP)/v(inp))/(2*pi*1e6)*1e15
+echo "input_cap_ff = $&cin"
+.endc
+.end

@@ -1,0 +1,50 @@
+* Enabled preamplifier
+.subckt preamp INP INN OUTP OUTN EN ENB IBIAS VDDP VSS
+
+* bias diode
+* 0.5 uA at gm/ID 18 (tt), long L for mirror matching
+XMB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* tail mirror
+* four diode units give 2 uA, repeated so that each unit draws its own mismatch
+XMT1 TAILD IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMT2 TAILD IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMT3 TAILD IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMT4 TAILD IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* tail switch
+* The mirror gate stays biased and only this series switch is gated, so the tail
+* reaches full current within a nanosecond of EN rising. Standard Vt keeps its
+* leakage at 85 C in the pA range.
+XMS TAIL EN TAILD VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* input pair
+* 1 uA each at gm/ID 23 (tt), 27 (slow_cold) and 20 (fast_hot), small gate for C_p
+XM1 OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XM2 OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* diode loads
+* 0.6 uA/um at gm/ID 8 (tt), long L keeps Vsg at 0.84 V at slow_cold
+XMDP1 OUTP OUTP VDDP VDDP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMDP2 OUTP OUTP VDDP VDDP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMDP3 OUTP OUTP VDDP VDDP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMDN1 OUTN OUTN VDDP VDDP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMDN2 OUTN OUTN VDDP VDDP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMDN3 OUTN OUTN VDDP VDDP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* cross-coupled load units
+* One unit against three diode units halves the load conductance, which doubles the
+* gain at the same output common mode. Its loop gain stays near 1/3.
+XMXP OUTP OUTN VDDP VDDP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMXN OUTN OUTP VDDP VDDP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* output equalizer, on while EN is low
+* minimum size, it only has to equalize within a half period
+XMEN OUTP ENB OUTN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMEP OUTP EN OUTN VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* wire estimates
+CWOUTP OUTP VSS 2f
+CWOUTN OUTN VSS 2f
+CWTAIL TAIL VSS 1f
+.ends preamp

@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan of goldcrest-sar was read before any design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it and reported only faults that they could show with a failing case. A second reading of the corrected plan added R1 and R2. The table keeps each fault, the fix that the plan now carries, and the test or run that covers it. Where the covering part is not built yet, its key on the pending list (``signoff/pending``) is named instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - Top-plate sampling passes the input at gain 1 but scales every DAC step by C_T/(C_T + C_p). With 2 x 2 um units the reach at fast_hot is 0.939 V, below the 0.944 V crest of the -0.5 dBFS test sine, so crest samples clip.
+     - serious
+     - 3 x 3 um units (C_T about 1.27 pF at tt), C_p budget of 30 fF per side, reach of at least ±0.965 V, codes that clip to 0 or 1023 without wrapping.
+     - ``dac`` bench prints the reach at every corner (row ``dac_reach``). The ``sine`` bench has a sample near each crest. The ``levels`` bench converts ±1.05 V and requires 0 and 1023 (row ``overrange``). The model bench's reach at every corner is pending (``model``).
+   * - D2
+     - Diode loads of pfet_01v8 put the preamplifier output common mode near 0.4 V at slow_cold, which leaves an NMOS latch pair below threshold and caps the gain near 2.
+     - serious
+     - pfet_01v8_lvt diode loads and a StrongARM latch with a pfet_01v8_lvt input pair.
+     - ``preamp`` bench prints gain and output common mode at every corner (rows ``preamp_gain``, ``preamp_cm``). ``latch`` bench prints the decision time at that common mode (row ``latch_decision``). ``levels`` runs at slow_cold.
+   * - D3
+     - A pfet_01v8 pull-up to VREF has 1.0 V of gate drive against a threshold near 0.99 V at slow_cold, so the weight-8 half settles in about 0.7 us and bit 8 flips.
+     - serious
+     - pfet_01v8_lvt pull-ups sized for 0.25 LSB settling of the largest half within 20 ns at slow_cold.
+     - ``dac_settle`` bench (row ``dac_settling``). ``levels`` runs at slow_cold.
+   * - D4
+     - Flops on a free 4.8 MHz clock cost about 0.22 uW each, so a registered design with registered DAC controls passes 20 uW. A synthesized netlist also misses the clock tree.
+     - serious
+     - Clock gating with sky130_fd_sc_hd__dlclkp, DAC controls decoded from single flops, a 6 uW budget for the logic, and the routed netlist in the power bench once the flow exists.
+     - ``power`` bench prints the logic's own supply power (``power.logic_uw``). The routed netlist with its clock tree is pending (``power_routed_netlist``). The logic bench's glitch check is pending (``logic_bench``).
+   * - D5
+     - The counter resets to cycle 0 with SAMPLE high, so the boost capacitor is never charged before the first tracking phase and the first code is near 512 whatever the input.
+     - serious
+     - SAMPLE low while RST_N is low, and no DONE for the first conversion after reset.
+     - The ``levels`` bench starts from a 1 us supply ramp with RST_N low, and requires the first DONE's code to equal a later conversion of the same level within 1 LSB (row ``powerup_code``). The Icarus reset test is pending (``logic_bench``).
+   * - D6
+     - DATA and DONE change on the same edge, so a reader clocked on DONE captures a mix of codes, and a one-cycle DONE is missed by a slow poller.
+     - moderate
+     - DATA loads at the rising edge of cycle 0, and DONE is high from the falling edge of cycle 0 to the falling edge of cycle 12.
+     - The whole-circuit benches read DATA at each DONE. The logic bench's stability check is pending (``logic_bench``).
+   * - D7
+     - The sinc window over te reads the preamplifier's own noise low by 2.5 to 3.6 times, because the preamplifier settles in a few ns.
+     - moderate
+     - The noise row keeps the specification's method, and the model uses the larger of the two estimates.
+     - ``noise`` bench prints both estimates (``noise.input_mv_rms`` and ``noise.preamp_response_mv_rms``). The model's use of the larger is pending (``model``).
+   * - D8
+     - A square bridge plate does not track the units between capacitor corners (0.35 LSB of DNL at every 16th code), and the bootstrap's rule on terminal voltages was stated for gate to bulk, which the design breaks.
+     - moderate
+     - A narrow rectangular bridge whose area-to-perimeter ratio tracks the unit's, and the rule restated as gate to channel and drain to source.
+     - ``dac`` bench prints the LSB-array weight against its ideal at every corner (row ``dac_lsb_weight``). ``bootstrap`` bench prints the worst gate-to-channel and drain-to-source voltages (row ``bootstrap_stress``).
+   * - D9
+     - The bench list needs about 143 whole-circuit conversions per CI run, which cannot be shown to fit 30 minutes.
+     - moderate
+     - One whole-circuit conversion is timed first and the benches are sized from it.
+     - The time of one conversion and of the CI run are given in the README's results section.
+   * - R1
+     - TE and STROBE come from separate gates on opposite clock phases, so TE may fall before STROBE rises. In the gap EN is low, the preamplifier's outputs are shorted just before the latch decides, and its noise and offset reach the input almost undivided.
+     - serious
+     - The comparator core stretches TE's falling edge inside the core, so a stated skew of TE falling before STROBE rising leaves no gap in EN.
+     - ``history`` bench prints the shift with TE falling 0.5 ns early (``history.shift_skew_mv``). The check of that skew on the routed netlist at the slow and fast timing corners is pending (``flow``).
+   * - R2
+     - When the start-up circuit is too weak, the beta multiplier stays at zero current, and 90 % of the "final" current is 90 % of leakage, reached during the ramp, so the start-up row passes with a dead bias.
+     - serious
+     - The ``startup`` bench takes the final current from a separately solved live operating point of the same corner and sample, and fails unless the ramped current settles within 3 % of it.
+     - ``startup`` bench at every corner and over 5 mismatch samples.

@@ -1,0 +1,79 @@
+# History bisection tests
+import os
+import re
+import subprocess
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DECK = os.path.join(ROOT, "benches", "history.sp")
+STUB = os.path.join(ROOT, "tests", "cases", "comparator_stub.sp")
+
+# kit models at the typical corner, in the order the kit's own library loads them
+MODELS = """
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include {kit}/continuous/parameters_fet_tt.spice
+.include {kit}/continuous/parameters_res_nom.spice
+.include {kit}/continuous/parameters_cap_nom.spice
+.include {kit}/continuous/models_global.spice
+.include {kit}/continuous/models_fet.spice
+.include {kit}/continuous/models_diodes.spice
+.include {kit}/continuous/models_resistors.spice
+.include {kit}/continuous/models_capacitors.spice
+.include {kit}/corners/tt.spice
+.include {kit}/rescap/res_typical__cap_typical.spice
+.temp 27
+.param vdd=1.8
+"""
+
+
+def run_history(tmp_path, offset, shift, stuck=0):
+    pdk = os.environ.get("PDK_ROOT")
+    assert pdk, "PDK_ROOT must name the process kits"
+    kit = os.path.join(pdk, "sky130A", "libs.tech", "combined")
+
+    # write the stand-in with its settings
+    stub = open(STUB).read().replace("params: offset=0 shift=0 stuck=0",
+                                     f"params: offset={offset} shift={shift} stuck={stuck}")
+    (tmp_path / "comparator_stub.sp").write_text(stub)
+
+    # take the bench as it is, with the stand-in in place of the comparator
+    lines = open(DECK).read().splitlines()
+    body = []
+    for line in lines[1:]:
+        if line.startswith(".include ../cells/comparator.sp"):
+            line = ".include comparator_stub.sp"
+        body.append(line.replace("$PDK_ROOT", pdk))
+    deck = "\n".join([lines[0], MODELS.format(kit=kit)] + body) + "\n"
+    (tmp_path / "history.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    result = subprocess.run(["ngspice", "-b", "history.sp"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=900)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"^(\w+) = (\S+)$", line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return result, figures
+
+
+def test_bisection_finds_the_set_trip_points_and_shift(tmp_path):
+    result, figures = run_history(tmp_path, offset=1.3e-3, shift=0.4e-3)
+    assert result.returncode == 0, result.stderr[-2000:]
+    resolution = figures["resolution_mv"]
+    assert figures["failed_checks"] == 0
+    assert figures["trip_after_pos_mv"] == pytest.approx(1.5, abs=2 * resolution)
+    assert figures["trip_after_neg_mv"] == pytest.approx(1.1, abs=2 * resolution)
+    assert figures["shift_mv"] == pytest.approx(0.4, abs=2 * resolution)
+    assert figures["shift_te_high_mv"] == pytest.approx(0.4, abs=2 * resolution)
+
+
+def test_a_stuck_decision_spoils_every_figure(tmp_path):
+    result, figures = run_history(tmp_path, offset=0, shift=0, stuck=1)
+    assert figures["failed_checks"] > 0
+    assert figures["shift_mv"] > 0.5
+    assert figures["shift_skew_mv"] > 0.5

@@ -1,0 +1,73 @@
+# goldcrest-sar
+
+goldcrest-sar is a 10-bit, 200 kS/s differential SAR ADC on SKY130 for the sensor inputs of a low-power microcontroller. It converts a ±1.0 V differential input around 0.9 V, driven through 1 kΩ, against a 1.0 V reference, from a 4.8 MHz clock, in 24 cycles a conversion. Every analog block is hand-written SPICE on the kit's transistors, and the SAR control is synthesisable SystemVerilog for sky130_fd_sc_hd.
+
+The comparator uses front-end enabling. The preamplifier is powered only during te, the clock's low half before each strobe, and its outputs are shorted while it is off, so it draws no static current and carries no memory of earlier bit trials into the next decision.
+
+## Block diagram
+
+```
+ INP --1k--+--[bootstrap]--+-- TOPP --+------------------+
+           |               |  cdac P  |   comparator     |        +----------+
+ (bench)   |            BOT[..] <-drv-+  preamp -> latch +--CMP-->| sar_ctrl |--> DATA[9:0], DONE
+ INN --1k--+--[bootstrap]--+-- TOPN --+  (enabled, TE)   |        |  (hd std |
+                           |  cdac N  |                  |<--TE---|  cells)  |<-- CLK 4.8 MHz
+                        BOT[..] <-drv-+------------------+<-STRB--|          |<-- RST_N
+                                          ^ IBIAS                 +----------+
+                                       [bias] beta multiplier + start-up
+ VREF 1.0 V (bench, 100 ohm) feeds the DAC drivers only.
+```
+
+The input is sampled on the DAC top plates. Bit 9 is decided on the sampled input itself, and each later decision moves one binary weight on both sides in opposite directions, so the comparator's input common mode stays at the input's. Each DAC weight is two equal halves whose bottom plates start on VREF and on VSS, and the LSB weights sit behind a bridge capacitor.
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+Two commands on a fresh machine with the tools below do all the set-up:
+
+| command | what it does |
+|---|---|
+| `make sine` | builds the logic, runs the whole converter at tt on a near-Nyquist -0.5 dBFS sine for 16 conversions, and prints each code with its error against a sine fit |
+| `make test` | builds everything from source and passes the tests: measurement code (pytest), and the Icarus testbench of sar_ctrl on the RTL and on the synthesized netlist |
+
+The project needs ngspice 45 with d_cosim, Verilator, Yosys, Icarus Verilog, the SKY130 kit under `PDK_ROOT`, Python 3 with venv, and the sign-off command `signoff`. `make setup` makes its own Python environment in `build/venv` with NumPy, pytest and Matplotlib.
+
+## Sign-off
+
+The project is judged by `signoff`, a sign-off tool that it needs and does not contain. `make signoff` runs `signoff run signoff/goldcrest.toml`, which simulates every bench at the corners tt, slow_cold and fast_hot and in fixed-seed mismatch samples, and holds each figure to the specification's locked limits (`signoff/goldcrest.limits.toml`) and to the project's own block rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which CI prints. That list holds every row not met yet and every part not built yet.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| INP, INN | in | differential input, 0.4 V to 1.4 V each around 0.9 V |
+| VREF | in | 1.0 V reference, charging the DAC bottom plates only |
+| CLK | in | 4.8 MHz clock, 50 % duty |
+| RST_N | in | asynchronous reset, released through a two-flop synchronizer |
+| DATA[9:0] | out | offset-binary code, 0 at -1.0 V and 1023 near +1.0 V |
+| DONE | out | high for 12 cycles after DATA loads, never for the first conversion after reset |
+| VDD, VDDP, VSS | supply | 1.62 V to 1.98 V. VDDP feeds the preamplifier alone |
+
+DATA loads at the rising edge of cycle 0 and holds for the whole next conversion. DONE rises at the falling edge of cycle 0 and falls at the falling edge of cycle 12, so you can capture DATA on DONE's rising edge or poll DONE.
+
+## Repository
+
+| folder | holds |
+|---|---|
+| cells/ | one SPICE subcircuit a block: bootstrap, cdac, preamp, latch, comparator, bias, and the top netlist goldcrest_sar |
+| rtl/ | sar_ctrl and its d_cosim wrapper |
+| benches/ | ngspice decks, their post scripts, and the gm/ID sweep (`make gmid`) |
+| signoff/ | the configuration, the copied limits and the pending list |
+| tests/ | pytest tests of the measurement code, the logic testbench, and test inputs in cases/ |
+| scripts/ | the Yosys-to-SPICE netlist writer |
+| doc/ | design review and design notes |
+
+## Notes on the implementation
+
+- ngspice's Verilator shim reads no output bit above 31 of a port, so the d_cosim wrapper has one input vector and two output ports of 25 bits, which d_cosim numbers as one list.
+- The preamplifier's loads are three diode-connected pfet_01v8_lvt units and one cross-coupled unit a side, because plain diodes cannot give a gain of 4 and an output common mode of 0.65 V at slow_cold together.
+- The latch holds its decision in a NAND SR latch behind one inverter on each StrongARM output, which is the plan's NOR latch on inverted signals, with an equal load on both outputs.
+- The comparator stretches TE's falling edge inside the core, so TE may fall before STROBE rises by the skew stated in `cells/comparator.sp` without a gap in the preamplifier's enable.
