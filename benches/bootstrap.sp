@@ -60,8 +60,8 @@ echo "bootstrap: on-resistance"
 let ron = (v(rampin) - v(ronout)) * 100e3 / v(ronout)
 meas tran ronmax MAX ron from=2.05u to=12u
 meas tran ronmin MIN ron from=2.05u to=12u
-echo "bootstrap.ron_max_ohm = $&ronmax"
-echo "bootstrap.ron_min_ohm = $&ronmin"
+echo "ron_max_ohm = $&ronmax"
+echo "ron_min_ohm = $&ronmin"
 
 * worst stress of any device over the run
 echo "bootstrap: device stress"
@@ -209,14 +209,14 @@ meas tran vgcmax MAX gatestress from=0.1u to=32.5u
 meas tran vdsmax MAX channelstress from=0.1u to=32.5u
 meas tran vgcat MAX_AT gatestress from=0.1u to=32.5u
 meas tran vdsat MAX_AT channelstress from=0.1u to=32.5u
-echo "bootstrap.vgc_max_v = $&vgcmax"
-echo "bootstrap.vds_max_v = $&vdsmax"
+echo "vgc_max_v = $&vgcmax"
+echo "vds_max_v = $&vdsmax"
 echo "worst gate stress at $&vgcat s, drain-source at $&vdsat s"
 let margin = mean(vdd) + 0.1 - vgcmax
 if vdsmax > vgcmax
   let margin = mean(vdd) + 0.1 - vdsmax
 end
-echo "bootstrap.stress_margin_v = $&margin"
+echo "stress_margin_v = $&margin"
 
 * time spent beyond VDD + 0.1 V over the run, summed over its edges
 let stress = (gatestress + channelstress + abs(gatestress - channelstress)) / 2
@@ -224,14 +224,14 @@ let limit = mean(vdd) + 0.1
 let beyond = stress gt limit
 meas tran overtime INTEG beyond from=0.1u to=32.5u
 let overps = overtime * 1e12
-echo "bootstrap.stress_over_ps = $&overps"
+echo "stress_over_ps = $&overps"
 
 * supply power of the pair over two conversions
 echo "bootstrap: power"
 let supplypower = -i(vswitchsupply) * v(switchvdd)
 meas tran energy INTEG supplypower from=7.2917u to=17.2917u
 let poweruw = energy / 10e-6 * 1e6
-echo "bootstrap.power_uw = $&poweruw"
+echo "power_uw = $&poweruw"
 
 * hold-mode feedthrough of the differential top-plate voltage
 echo "bootstrap: hold-mode feedthrough"
@@ -257,7 +257,7 @@ while window < 6
   let window = window + 1
 end
 let feedthrough = worst / (2.0 / 1024)
-echo "bootstrap.feedthrough_lsb = $&feedthrough"
+echo "feedthrough_lsb = $&feedthrough"
 .endc
 
 .end

@@ -101,11 +101,11 @@ let lsberror = 100 * (steps[3] / steps[4] / 0.5 - 1)
 let lsbsumerror = 100 * ((steps[3] + steps[2] + steps[1] + steps[0]) / steps[4] / (15 / 16) - 1)
 meas tran lsbtopmax MAX v(xdacn.lsbtop) from=600n to=2.6u
 meas tran lsbtopmin MIN v(xdacp.lsbtop) from=600n to=2.6u
-echo "dac.reach_v = $&reach"
-echo "dac.lsb_weight_error_pct = $&lsberror"
-echo "dac.lsb_sum_error_pct = $&lsbsumerror"
-echo "dac.lsbtop_max_v = $&lsbtopmax"
-echo "dac.lsbtop_min_v = $&lsbtopmin"
+echo "reach_v = $&reach"
+echo "lsb_weight_error_pct = $&lsberror"
+echo "lsb_sum_error_pct = $&lsbsumerror"
+echo "lsbtop_max_v = $&lsbtopmax"
+echo "lsbtop_min_v = $&lsbtopmin"
 .endc
 
 .end

@@ -65,8 +65,8 @@ if tlower > tupper
 end
 let settle = (tlast - tedge) * 1e9
 let stepmv = -1000 * final
-echo "dac_settle.step_mv = $&stepmv"
-echo "dac_settle.t_ns = $&settle"
+echo "step_mv = $&stepmv"
+echo "t_ns = $&settle"
 .endc
 
 .end

@@ -62,3 +62,6 @@ Port order after synthesis
 
 Maximum time step of the whole-circuit runs
    The first whole-circuit sine used a print step of 0.2 ns, which ngspice also takes as the largest time step, and had not finished after 13 minutes of CPU time, when it was stopped. With a 5 ns largest step and the solver's own step control, 17 conversions take 3 min 39 s at tt.
+
+Block figures printed under prefixed names
+   The sampling-switch and DAC benches first printed their figures as ``dac.reach_v = ...``, with the bench's name in front, and the first CI run found no figure for their six rows. The benches now print plain names (``reach_v = ...``), as every other bench does.

@@ -22,7 +22,38 @@ The input is sampled on the DAC top plates. Bit 9 is decided on the sampled inpu
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic with junction areas and estimated wire loads. No block is drawn yet, and the Python model is not built yet, so no figure comes from an extracted layout or from the model. Unless a row says otherwise, the figures are from one run of `.ci/run` on commit 8102e9c in a fresh clone (`signoff run signoff/goldcrest.toml`, 21 min 16 s on 8 cores, 124 CPU minutes). One whole-circuit conversion takes about 15 s of one core (the sine bench's 17 conversions at tt took 4 min 16 s in that run, beside seven other simulations).
+
+| figure | limit | tt | slow_cold | fast_hot | mismatch at tt |
+|---|---|---|---|---|---|
+| sine: worst code error against a sine fit (LSB) | 1.5 at tt | 0.558 | | | |
+| power: total (uW) | 20 (stretch 12) at tt | 7.95 | | | |
+| power: logic and its 39 buffers (uW) | | 4.11 | | | |
+| eight DC levels after an end-point fit (LSB) | 1.5 | 0.429 | 0.000 | 0.571 | 0.857 worst of 5 |
+| ±1.05 V give 0 and 1023 (codes off) | 0 | 0 | 0 | 0 | 0 |
+| first DONE after power-up against the same level later (LSB) | 1 | 0 | 0 | 0 | 0 |
+| history shift, ±100 mV preceding trial (mV) | 0.5 | 0.000 | 0.000 | 0.005 | 0.010 worst of 10 |
+| history shift, TE falling 0.5 ns before STROBE (mV) | 0.5 | 0.000 | 0.000 | 0.000 | |
+| history shift with TE held high (mV) | printed | 0.000 | 0.000 | 0.005 | |
+| comparator input noise, sinc window of te (mV rms) | 0.6 | 0.166 | 0.321 | 0.173 | |
+| preamplifier noise through its own response (mV rms) | printed | 0.335 | 0.301 | 0.363 | |
+| preamplifier off current at 85 C (nA) | 10 | 0.50 | 0.57 | 0.19 | |
+| bias start-up, 90 % of the live current (us) | 5 | 0.458 | 0.557 | 0.384 | 0.462 worst of 5 |
+| bias loop gain | below 1 | 0.318 | 0.330 | 0.311 | |
+| preamplifier gain | 4 to 8 | 5.25 | 4.91 | 5.32 | |
+| preamplifier output common mode (V) | at least 0.65 | 1.151 | 0.776 | 1.517 | |
+| preamplifier time constant (ns) | 8 | 4.91 | 3.94 | 5.70 | |
+| latch decision, 1 mV at the preamplifier's common mode (ns) | 5 | 1.86 | 2.29 | 1.88 | |
+| DAC reach (V) | at least 0.965 | 0.984 | 0.986 | 0.981 | |
+| LSB-array weight error (%) | ±0.5 | -0.014 | +0.016 | -0.152 | |
+| largest half settling to 0.25 LSB (ns) | 20 | 3.99 | 7.70 | 2.65 | |
+| bootstrap Ron, 0.4 V to 1.4 V (ohm) | 200 | 120.5 | 138.1 | 126.7 | |
+| bootstrap stress margin below VDD + 0.1 V (V) | at least 0 | 0.018 | 0.00025 | 0.022 | |
+| bootstrap hold feedthrough (LSB) | 0.1 | 0.0009 | 0.0008 | 0.0010 | |
+
+The last six rows were not measured by that CI run, because their benches printed their figures under prefixed names. After the names were mended, their tt figures come from `signoff sim signoff/goldcrest.toml BENCH --corner tt`, and their slow_cold and fast_hot figures from `signoff sim` runs of the same cells and decks in a separate run folder. The next CI run measures all of them at every corner.
+
+Note that the history shift stays at the bisection's resolution (4.9 uV) even with TE held high. With a preamplifier time constant near 5 ns, a 104 ns window is about 20 time constants, so the memory of an always-on preamplifier has decayed too. In this design, enabling mainly buys zero static current. The bootstrap's stress margin at slow_cold is thin and is set by short edge bumps on its logic nodes.
 
 ## Getting started
 
