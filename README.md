@@ -22,7 +22,7 @@ The input is sampled on the DAC top plates. Bit 9 is decided on the sampled inpu
 
 ## Results
 
-All figures below come from the schematic with junction areas and estimated wire loads. No block is drawn yet, and the Python model is not built yet, so no figure comes from an extracted layout or from the model. Unless a row says otherwise, the figures are from one run of `.ci/run` on commit 8102e9c in a fresh clone (`signoff run signoff/goldcrest.toml`, 21 min 16 s on 8 cores, 124 CPU minutes). One whole-circuit conversion takes about 15 s of one core (the sine bench's 17 conversions at tt took 4 min 16 s in that run, beside seven other simulations).
+All figures below come from the schematic with junction areas and estimated wire loads, on the kit's device models. No block is drawn yet, and the Python model is not built yet, so no figure comes from an extracted layout or from the model. The figures are from one run of `.ci/run` on commit fe9fb39 in a fresh clone (`make test`, then `signoff run signoff/goldcrest.toml`), which took 20 min 26 s on 8 cores and 119 CPU minutes, and ended SIGNOFF OPEN. One whole-circuit conversion takes about 14 s of one core (the sine bench's 17 conversions at tt took 3 min 57 s in that run, beside seven other simulations).
 
 | figure | limit | tt | slow_cold | fast_hot | mismatch at tt |
 |---|---|---|---|---|---|
@@ -50,8 +50,6 @@ All figures below come from the schematic with junction areas and estimated wire
 | bootstrap Ron, 0.4 V to 1.4 V (ohm) | 200 | 120.5 | 138.1 | 126.7 | |
 | bootstrap stress margin below VDD + 0.1 V (V) | at least 0 | 0.018 | 0.00025 | 0.022 | |
 | bootstrap hold feedthrough (LSB) | 0.1 | 0.0009 | 0.0008 | 0.0010 | |
-
-The last six rows were not measured by that CI run, because their benches printed their figures under prefixed names. After the names were mended, their tt figures come from `signoff sim signoff/goldcrest.toml BENCH --corner tt`, and their slow_cold and fast_hot figures from `signoff sim` runs of the same cells and decks in a separate run folder. The next CI run measures all of them at every corner.
 
 Note that the history shift stays at the bisection's resolution (4.9 uV) even with TE held high. With a preamplifier time constant near 5 ns, a 104 ns window is about 20 time constants, so the memory of an always-on preamplifier has decayed too. In this design, enabling mainly buys zero static current. The bootstrap's stress margin at slow_cold is thin and is set by short edge bumps on its logic nodes.
 
