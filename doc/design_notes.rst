@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each design failure met while building goldcrest-sar is kept here with its cause and its fix. Figures are from the schematic unless a note says otherwise.
+Each design failure met while building goldcrest-sar is kept here with its cause and its fix. Figures are from the schematic, in ``signoff sim`` runs of each block's benches made while the block was designed, unless a note names another run.
 
 Sampling switch
 ---------------
@@ -61,7 +61,7 @@ Port order after synthesis
    Yosys's read_slang reordered the ports of sar_ctrl, which broke the SPICE netlist's port order. Synthesis reads the RTL with ``read_verilog -sv``.
 
 Maximum time step of the whole-circuit runs
-   The first whole-circuit sine used a print step of 0.2 ns, which ngspice also takes as the largest time step, and had not finished after 13 minutes of CPU time, when it was stopped. With a 5 ns largest step and the solver's own step control, 17 conversions take 3 min 39 s at tt.
+   The first whole-circuit sine used a print step of 0.2 ns, which ngspice also takes as the largest time step, and had not finished after 13 minutes of CPU time, when it was stopped. With a 5 ns largest step and the solver's own step control, the same bench ran its 17 conversions in 3 min 39 s at tt, in a ``signoff sim`` run with an early comparator cut.
 
 Block figures printed under prefixed names
    The sampling-switch and DAC benches first printed their figures as ``dac.reach_v = ...``, with the bench's name in front, and the first CI run found no figure for their six rows. The benches now print plain names (``reach_v = ...``), as every other bench does.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of goldcrest-sar was read before any design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it and reported only faults that they could show with a failing case. A second reading of the corrected plan added R1 and R2. The table keeps each fault, the fix that the plan now carries, and the test or run that covers it. Where the covering part is not built yet, its key on the pending list (``signoff/pending``) is named instead.
+The plan of goldcrest-sar was read before any design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it by hand calculation and reported only faults that they could show with a failing case, so the figures in the failing cases are hand calculations, not simulations. A second reading of the corrected plan added R1 and R2. The table keeps each fault, the fix that the plan now carries, and the test or run that covers it. Where the covering part is not built yet, its key on the pending list (``signoff/pending``) is named instead.
 
 .. list-table::
    :header-rows: 1
