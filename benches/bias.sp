@@ -4,10 +4,11 @@ vdd vdd 0 {vdd}
 xbias ibias vdd 0 bias
 
 * comparator mirror input
-* An nfet_01v8_lvt diode stands in for the preamplifier's input until the
-* comparator cell is available.
+* The preamplifier takes IBIAS in its bias diode. It is held off, with its
+* inputs at the 0.9 V common mode.
 vsense ibias load 0
-XMLOAD load load 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+vcommon common 0 0.9
+XLOAD common common loadp loadn 0 vdd load vdd 0 preamp
 
 * injections at the two diode nodes
 * The loop stays closed. Each injection gives the transfer from one diode
