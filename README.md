@@ -22,7 +22,7 @@ The input is sampled on the DAC top plates. Bit 9 is decided on the sampled inpu
 
 ## Results
 
-All figures below come from the schematic with junction areas and estimated wire loads, on the kit's device models. No block is drawn yet, and the Python model is not built yet, so no figure comes from an extracted layout or from the model. The figures are from one run of `.ci/run` on commit fe9fb39 in a fresh clone (`make test`, then `signoff run signoff/goldcrest.toml`), which took 20 min 26 s on 8 cores and 119 CPU minutes, and ended SIGNOFF OPEN. One whole-circuit conversion takes about 14 s of one core (the sine bench's 17 conversions at tt took 3 min 57 s in that run, beside seven other simulations).
+All figures below come from the schematic with junction areas and estimated wire loads, on the kit's device models. No block is drawn yet, and the Python model is not built yet, so no figure comes from an extracted layout or from the model. The figures are from one run of `.ci/run` on commit 33a7951 in a fresh clone (`make test`, then `signoff run signoff/goldcrest.toml`), which took 20 min 42 s on 8 cores and 120 CPU minutes, and ended SIGNOFF OPEN. One whole-circuit conversion takes about 15 s of one core (the sine bench's 17 conversions at tt took 4 min 10 s in that run, beside seven other simulations).
 
 | figure | limit | tt | slow_cold | fast_hot | mismatch at tt |
 |---|---|---|---|---|---|
@@ -38,7 +38,7 @@ All figures below come from the schematic with junction areas and estimated wire
 | comparator input noise, sinc window of te (mV rms) | 0.6 | 0.166 | 0.321 | 0.173 | |
 | preamplifier noise through its own response (mV rms) | printed | 0.335 | 0.301 | 0.363 | |
 | preamplifier off current at 85 C (nA) | 10 | 0.50 | 0.57 | 0.19 | |
-| bias start-up, 90 % of the live current (us) | 5 | 0.458 | 0.557 | 0.384 | 0.462 worst of 5 |
+| bias start-up, 90 % of the live current (us) | 5 | 0.459 | 0.556 | 0.385 | 0.463 worst of 5 |
 | bias loop gain | below 1 | 0.318 | 0.330 | 0.311 | |
 | preamplifier gain | 4 to 8 | 5.25 | 4.91 | 5.32 | |
 | preamplifier output common mode (V) | at least 0.65 | 1.151 | 0.776 | 1.517 | |
