@@ -30,9 +30,9 @@ XDUTN INN OUTN SAMPLE SWITCHVDD 0 bootstrap
 * cdac array as one MIM plate (1.27 pF at tt)
 XCLOAD OUT 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCLOADN OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-* comparator input stand-in until the real comparator lands
-XCMPGATE CM OUT CM 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XCMPGATEN CM OUTN CM 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* comparator input: the preamplifier, off as while tracking, fed by the bias cell
+XLOADBIAS LOADIBIAS VDD 0 bias
+XLOADPRE OUT OUTN LOADOUTP LOADOUTN 0 VDD LOADIBIAS VDD 0 preamp
 
 * SAMPLE load of the two cdac reset inverters
 XMPCDACP CDACP SAMPLE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58

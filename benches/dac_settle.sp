@@ -33,9 +33,9 @@ XDACP TOPP SAMPLE PH8 VDD VDD VDD VDD VDD VDD VDD VDD 0 0 0 0 0 0 0 0 0 VREF 0 V
 XDACN TOPN SAMPLE VDD VDD VDD VDD VDD VDD VDD VDD VDD NL8 0 0 0 0 0 0 0 0 VREF 0 VDD cdac
 
 * top-plate loads
-* comparator input stand-in until the real comparator lands
-XCMPP CM TOPP CM 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XCMPN CM TOPN CM 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* comparator input: the preamplifier, on as during each te, fed by the bias cell
+XLOADBIAS LOADIBIAS VDD 0 bias
+XLOADPRE TOPP TOPN LOADOUTP LOADOUTN VDD 0 LOADIBIAS VDD 0 preamp
 * routing from the array to the switch and comparator
 CWTOPP TOPP 0 5f
 CWTOPN TOPN 0 5f

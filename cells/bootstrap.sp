@@ -20,6 +20,9 @@ XMNINV4 KICK SAMPLEDB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16
 * lvt pull-down keeps KICKB from floating at the edge
 XMPINV5 KICKB KICK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMNINV5 KICKB KICK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* A small load on KICKB divides the Miller bump that KICK's fast fall couples into it,
+* which otherwise takes KICKB 0.1 V below VSS at slow_cold.
+XCKICKB KICKB VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * hold, high once SAMPLE and KICK are both low
 XMPNORA NORMID SAMPLE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
