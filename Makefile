@@ -89,7 +89,7 @@ test-gates: build/synth/sar_ctrl.sp
 # Whole-circuit sine at the typical corner
 sine: setup all
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) sine --corner tt
-	@sed -n '/t_sample_us/,$$p' build/signoff/goldcrest.sim.sine/spec/sine/tt/run.log
+	@cat build/signoff/goldcrest.sim.sine/spec/sine/tt/post.log
 
 # Sign-off of every configuration
 signoff: setup all

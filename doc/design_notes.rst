@@ -16,7 +16,7 @@ Miller bumps beyond the rails
    At slow_cold the standard pfet's threshold is near 1 V, so lightly driven inverter outputs floated at each edge and bumped 10 to 40 mV beyond VDD + 0.1 V for a few ps. Low-threshold pull-downs and resized stages keep every node inside the limit, with 0.25 mV of margin at slow_cold.
 
 KICKB below VSS with the real comparator load
-   The sampling-switch and DAC benches first loaded the top plates with a lone nfet_01v8_lvt gate in place of the comparator. With the real preamplifier there (off, fed by the bias cell), the bootstrap stress row was missed at slow_cold by 49 uV for 3.4 ps. KICK's fast fall coupled KICKB 0.1 V below VSS through the gate-to-drain capacitance of its inverter. A wider pull-down made it worse (1.7215 V against 1.72 V), and a low-threshold pull-up moved the worst stress to another edge (1.743 V). A 2 x 2 um MIM capacitor on KICKB divides the bump and leaves 4.5 mV of margin at slow_cold.
+   The sampling-switch and DAC benches first loaded the top plates with a lone nfet_01v8_lvt gate in place of the comparator. With the real preamplifier there (off, fed by the bias cell), the bootstrap stress row was missed at slow_cold by 49 uV for 3.4 ps. KICK's fast fall coupled KICKB 0.1 V below VSS through the gate-to-drain capacitance of its inverter. A wider pull-down made it worse (1.7215 V against 1.72 V), and a low-threshold pull-up moved the worst stress to another edge (1.743 V). A 2 x 2 um MIM capacitor on KICKB divides the bump and leaves 4.5 mV of margin at slow_cold. In the CI run of the change, the whole circuit's analog power at tt rose from 2.67 uW to 3.07 uW, which the capacitor's own charge does not explain. The cause was not analysed.
 
 Solver tolerance in the block benches
    With ngspice's default reltol of 1e-3 the DAC benches showed false settling tails of 0.2 to 0.4 mV, which read as up to 1 % of LSB-weight error, and missed stress peaks a few ps wide. The sampling-switch and DAC block benches use Gear integration with reltol 1e-5.

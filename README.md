@@ -22,13 +22,13 @@ The input is sampled on the DAC top plates. Bit 9 is decided on the sampled inpu
 
 ## Results
 
-All figures below come from the schematic with junction areas and estimated wire loads, on the kit's device models. No block is drawn yet, and the Python model is not built yet, so no figure comes from an extracted layout or from the model. The figures are from one run of `.ci/run` on commit 33a7951 in a fresh clone (`make test`, then `signoff run signoff/goldcrest.toml`), which took 20 min 42 s on 8 cores and 120 CPU minutes, and ended SIGNOFF OPEN. One whole-circuit conversion takes about 15 s of one core (the sine bench's 17 conversions at tt took 4 min 10 s in that run, beside seven other simulations).
+All figures below come from the schematic with junction areas and estimated wire loads, on the kit's device models. No block is drawn yet, and the Python model is not built yet, so no figure comes from an extracted layout or from the model. The figures are from one run of `.ci/run` on commit ef6ed7f in a fresh clone (`make test`, then `signoff run signoff/goldcrest.toml`), which took 20 min 38 s on 8 cores and 121 CPU minutes, and ended SIGNOFF OPEN. One whole-circuit conversion takes about 15 s of one core (the sine bench's 17 conversions at tt took 4 min 3 s in that run, beside seven other simulations).
 
 | figure | limit | tt | slow_cold | fast_hot | mismatch at tt |
 |---|---|---|---|---|---|
-| sine: worst code error against a sine fit (LSB) | 1.5 at tt | 0.558 | | | |
-| power: total (uW) | 20 (stretch 12) at tt | 7.95 | | | |
-| power: logic and its 39 buffers (uW) | | 4.11 | | | |
+| sine: worst code error against a sine fit (LSB) | 1.5 at tt | 0.496 | | | |
+| power: total (uW) | 20 (stretch 12) at tt | 8.36 | | | |
+| power: logic and its 39 buffers (uW) | | 4.10 | | | |
 | eight DC levels after an end-point fit (LSB) | 1.5 | 0.429 | 0.000 | 0.571 | 0.857 worst of 5 |
 | ±1.05 V give 0 and 1023 (codes off) | 0 | 0 | 0 | 0 | 0 |
 | first DONE after power-up against the same level later (LSB) | 1 | 0 | 0 | 0 | 0 |
@@ -44,14 +44,14 @@ All figures below come from the schematic with junction areas and estimated wire
 | preamplifier output common mode (V) | at least 0.65 | 1.151 | 0.776 | 1.517 | |
 | preamplifier time constant (ns) | 8 | 4.91 | 3.94 | 5.70 | |
 | latch decision, 1 mV at the preamplifier's common mode (ns) | 5 | 1.86 | 2.29 | 1.88 | |
-| DAC reach (V) | at least 0.965 | 0.984 | 0.986 | 0.981 | |
-| LSB-array weight error (%) | ±0.5 | -0.014 | +0.016 | -0.152 | |
-| largest half settling to 0.25 LSB (ns) | 20 | 3.99 | 7.70 | 2.65 | |
+| DAC reach (V) | at least 0.965 | 0.983 | 0.985 | 0.980 | |
+| LSB-array weight error (%) | ±0.5 | -0.005 | +0.003 | -0.142 | |
+| largest half settling to 0.25 LSB (ns) | 20 | 3.80 | 7.37 | 2.51 | |
 | bootstrap Ron, 0.4 V to 1.4 V (ohm) | 200 | 120.5 | 138.1 | 126.7 | |
-| bootstrap stress margin below VDD + 0.1 V (V) | at least 0 | 0.018 | 0.00025 | 0.022 | |
-| bootstrap hold feedthrough (LSB) | 0.1 | 0.0009 | 0.0008 | 0.0010 | |
+| bootstrap stress margin below VDD + 0.1 V (V) | at least 0 | 0.018 | 0.0045 | 0.023 | |
+| bootstrap hold feedthrough (LSB) | 0.1 | 0.0036 | 0.0035 | 0.0047 | |
 
-Note that the history shift stays at the bisection's resolution (4.9 uV) even with TE held high. With a preamplifier time constant near 5 ns, a 104 ns window is about 20 time constants, so the memory of an always-on preamplifier has decayed too. In this design, enabling mainly buys zero static current. The bootstrap's stress margin at slow_cold is thin and is set by short edge bumps on its logic nodes.
+Note that the history shift stays at the bisection's resolution (4.9 uV) even with TE held high. With a preamplifier time constant near 5 ns, a 104 ns window is about 20 time constants, so the memory of an always-on preamplifier has decayed too. In this design, enabling mainly buys zero static current. The bootstrap's stress margin at slow_cold is thin (4.5 mV) and is set by short edge bumps on its logic nodes. The switch and DAC benches load the top plates with the real preamplifier, fed by the bias cell.
 
 ## Getting started
 
