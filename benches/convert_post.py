@@ -2,7 +2,8 @@
 """Pairs each DONE with its sampling instant and judges the codes.
 
 Reads the tables that the whole-circuit decks write into their run folder:
-samples.tsv (t_sample), done.tsv (t_done d9 .. d0) and stimulus.tsv.
+samples.tsv (t_sample), done.tsv (t_done d9 .. d0), stimulus.tsv and
+strobes.tsv (t_strobe t_valid).
 """
 
 import argparse
@@ -29,6 +30,15 @@ def reported_codes(folder):
             raise measure.MeasurementError(f"DONE at {t_done:.4g} s has no sampling instant before it")
         instants.append(earlier.max())
     return np.array(instants), codes
+
+
+def judge_strobes(folder, minimum_strobes):
+    table = measure.read_table(os.path.join(folder, "strobes.tsv"), ["t_strobe", "t_valid"])
+    delays = measure.strobe_to_valid(table["t_strobe"], table["t_valid"])
+    if delays.size < minimum_strobes:
+        raise measure.MeasurementError(f"only {delays.size} strobes, expected {minimum_strobes}")
+    print(f"strobes = {delays.size}")
+    print(f"strobe_to_valid_ns = {measure.worst(delays) * 1e9:.4f}")
 
 
 def judge_sine(folder, minimum_conversions):
@@ -93,14 +103,16 @@ def judge_levels(folder, minimum_conversions):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("kind", choices=["sine", "levels"])
+    parser.add_argument("kind", choices=["sine", "levels", "power"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--conversions", type=int, required=True, help="least number of DONE pulses")
+    parser.add_argument("--conversions", type=int, default=0, help="least number of DONE pulses")
+    parser.add_argument("--strobes", type=int, required=True, help="least number of strobes")
     arguments = parser.parse_args()
     try:
+        judge_strobes(arguments.folder, arguments.strobes)
         if arguments.kind == "sine":
             judge_sine(arguments.folder, arguments.conversions)
-        else:
+        elif arguments.kind == "levels":
             judge_levels(arguments.folder, arguments.conversions)
     except (measure.MeasurementError, OSError) as error:
         measure.fail(str(error))

@@ -1,4 +1,4 @@
-* Logic drivers and the analog top
+* Logic output drivers
 
 * output buffers
 * Every control reaches the analog through a kit buffer on transistors, so the
@@ -42,11 +42,3 @@ XBUFNL3 a_nl3 0 0 vddd vddd nl3 sky130_fd_sc_hd__buf_2
 XBUFNL2 a_nl2 0 0 vddd vddd nl2 sky130_fd_sc_hd__buf_2
 XBUFNL1 a_nl1 0 0 vddd vddd nl1 sky130_fd_sc_hd__buf_2
 XBUFNL0 a_nl0 0 0 vddd vddd nl0 sky130_fd_sc_hd__buf_2
-
-* analog top
-XSAR inp inn vref sample te strobe
-+ ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0
-+ pl8 pl7 pl6 pl5 pl4 pl3 pl2 pl1 pl0
-+ nh8 nh7 nh6 nh5 nh4 nh3 nh2 nh1 nh0
-+ nl8 nl7 nl6 nl5 nl4 nl3 nl2 nl1 nl0
-+ cmp vddp vdd 0 goldcrest_sar

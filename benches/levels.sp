@@ -3,6 +3,7 @@ Whole-circuit DC levels from power-up
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include cosim.inc
 .include drivers.inc
+.include strobe_steps.inc
 
 .param tclk = {1/4.8meg}
 .param release = {2u + tclk/4}
@@ -26,6 +27,29 @@ Whole-circuit DC levels from power-up
 .param tc = {24*tclk}
 .param ts = {2*tclk}
 .param edge = 10n
+
+* analog top
+XSAR inp inn vref sample te strobe
++ ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0
++ pl8 pl7 pl6 pl5 pl4 pl3 pl2 pl1 pl0
++ nh8 nh7 nh6 nh5 nh4 nh3 nh2 nh1 nh0
++ nl8 nl7 nl6 nl5 nl4 nl3 nl2 nl1 nl0
++ cmp vddp vdd 0 goldcrest_sar
+
+* time-step bounds after the strobes of the 13 conversions
+XSTEPS0 conversion_bursts at={t0 + 0*tc + 14*tclk} tclk={tclk}
+XSTEPS1 conversion_bursts at={t0 + 1*tc + 14*tclk} tclk={tclk}
+XSTEPS2 conversion_bursts at={t0 + 2*tc + 14*tclk} tclk={tclk}
+XSTEPS3 conversion_bursts at={t0 + 3*tc + 14*tclk} tclk={tclk}
+XSTEPS4 conversion_bursts at={t0 + 4*tc + 14*tclk} tclk={tclk}
+XSTEPS5 conversion_bursts at={t0 + 5*tc + 14*tclk} tclk={tclk}
+XSTEPS6 conversion_bursts at={t0 + 6*tc + 14*tclk} tclk={tclk}
+XSTEPS7 conversion_bursts at={t0 + 7*tc + 14*tclk} tclk={tclk}
+XSTEPS8 conversion_bursts at={t0 + 8*tc + 14*tclk} tclk={tclk}
+XSTEPS9 conversion_bursts at={t0 + 9*tc + 14*tclk} tclk={tclk}
+XSTEPS10 conversion_bursts at={t0 + 10*tc + 14*tclk} tclk={tclk}
+XSTEPS11 conversion_bursts at={t0 + 11*tc + 14*tclk} tclk={tclk}
+XSTEPS12 conversion_bursts at={t0 + 12*tc + 14*tclk} tclk={tclk}
 
 * supplies and reference ramp together over 1 us with RST_N low
 VDD vdd 0 pwl(0 0 1u {vdd})
@@ -77,7 +101,7 @@ let roles[8] = 0
 let roles[9] = 1
 let roles[10] = 1
 let roles[11] = 2
-save v(level) v(sample) v(done) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
+save v(vdd) v(strobe) v(xsar.xblocks.xcomparator.valid) v(level) v(sample) v(done) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 tran 1n $&run 0 5n
 
 * write each sampling instant with the level it took
@@ -96,6 +120,23 @@ while index <= conversions
     echo "$&t_sample" >> samples.tsv
     echo "$&t_start $&t_end $&input_level $&role" >> stimulus.tsv
   end
+  let index = index + 1
+end
+
+* write each strobe with the VALID rise that follows it
+meas tran supply find v(vdd) at=2u > /dev/null
+let half = supply / 2
+echo "t_strobe t_valid" > strobes.tsv
+let index = 1
+while index <= 10 * (conversions + 1)
+  let t_strobe = -1
+  meas tran t_strobe when v(strobe)=$&half rise=$&index > /dev/null
+  if t_strobe < 0
+    break
+  end
+  let t_valid = -1
+  meas tran t_valid when v(xsar.xblocks.xcomparator.valid)=$&half rise=1 from=$&t_strobe > /dev/null
+  echo "$&t_strobe $&t_valid" >> strobes.tsv
   let index = index + 1
 end
 

@@ -3,14 +3,37 @@ Whole-circuit power with the logic on transistors
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/build/synth/sar_ctrl.sp
 .include drivers.inc
+.include strobe_steps.inc
+
+* Gear integration keeps the supply currents from ringing between steps, which
+* trapezoidal integration shows on the logic's edges.
+.options method=gear
 
 .param tclk = {1/4.8meg}
 .param fin = 87.5k
 .param amplitude = 0.944
 .param release = {0.5u + tclk/4}
 
-* separate supplies, so that each share is measured apart
-VDD vdd 0 {vdd}
+* analog blocks, each on its own supply
+XSAR inp inn vref sample te strobe
++ ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0
++ pl8 pl7 pl6 pl5 pl4 pl3 pl2 pl1 pl0
++ nh8 nh7 nh6 nh5 nh4 nh3 nh2 nh1 nh0
++ nl8 nl7 nl6 nl5 nl4 nl3 nl2 nl1 nl0
++ cmp vddp vddswitch vdddac vddcmp vddbias 0 goldcrest_sar_blocks
+
+* time-step bounds after the strobes of the three conversions
+.param first_strobe = {(5 + 14) * tclk}
+.param tconv = {24 * tclk}
+XSTEPS0 conversion_bursts at={first_strobe} tclk={tclk}
+XSTEPS1 conversion_bursts at={first_strobe + tconv} tclk={tclk}
+XSTEPS2 conversion_bursts at={first_strobe + 2*tconv} tclk={tclk}
+
+* supplies, one a share
+VDDSWITCH vddswitch 0 {vdd}
+VDDDAC vdddac 0 {vdd}
+VDDCMP vddcmp 0 {vdd}
+VDDBIAS vddbias 0 {vdd}
 VDDP vddp 0 {vdd}
 VDDD vddd 0 {vdd}
 VREFSOURCE vrefsource 0 {vref}
@@ -41,29 +64,72 @@ RINN innsource inn 1k
 set num_threads=1
 let tclk = 1/4.8e6
 let start = 5 * tclk + 24 * tclk
-let stop = start + 48 * tclk
+let middle = start + 24 * tclk
+let stop = middle + 24 * tclk
 let run = stop + 20e-9
-save v(vdd) v(vddp) v(vddd) v(vref) v(vrefsource) v(done) vdd#branch vddp#branch vddd#branch vrefsource#branch
+save v(vddcmp) v(vrefsource) v(strobe) v(xsar.xcomparator.valid)
++ vddswitch#branch vdddac#branch vddcmp#branch vddbias#branch vddp#branch vddd#branch vrefsource#branch
 tran 1n $&run 0 5n
 
-* average each supply's power over two conversions after the first
-let analog = -v(vdd) * vdd#branch
-let preamp = -v(vddp) * vddp#branch
-let logic = -v(vddd) * vddd#branch
-let reference = -v(vrefsource) * vrefsource#branch
-meas tran analog_w avg analog from=$&start to=$&stop > /dev/null
-meas tran preamp_w avg preamp from=$&start to=$&stop > /dev/null
-meas tran logic_w avg logic from=$&start to=$&stop > /dev/null
-meas tran reference_w avg reference from=$&start to=$&stop > /dev/null
-let analog_uw = analog_w * 1e6
-let preamp_uw = preamp_w * 1e6
-let logic_uw = logic_w * 1e6
-let reference_uw = reference_w * 1e6
+* average each share over two conversions after the first
+* Every supply is a constant source, so its power is its voltage times the mean
+* current. The change from the first conversion to the second is printed to show
+* that the averages have settled.
+let supply = v(vddcmp)[0]
+meas tran switch_first avg vddswitch#branch from=$&start to=$&middle > /dev/null
+meas tran switch_second avg vddswitch#branch from=$&middle to=$&stop > /dev/null
+meas tran dac_first avg vdddac#branch from=$&start to=$&middle > /dev/null
+meas tran dac_second avg vdddac#branch from=$&middle to=$&stop > /dev/null
+meas tran cmp_first avg vddcmp#branch from=$&start to=$&middle > /dev/null
+meas tran cmp_second avg vddcmp#branch from=$&middle to=$&stop > /dev/null
+meas tran bias_first avg vddbias#branch from=$&start to=$&middle > /dev/null
+meas tran bias_second avg vddbias#branch from=$&middle to=$&stop > /dev/null
+meas tran preamp_first avg vddp#branch from=$&start to=$&middle > /dev/null
+meas tran preamp_second avg vddp#branch from=$&middle to=$&stop > /dev/null
+meas tran logic_first avg vddd#branch from=$&start to=$&middle > /dev/null
+meas tran logic_second avg vddd#branch from=$&middle to=$&stop > /dev/null
+meas tran reference_first avg vrefsource#branch from=$&start to=$&middle > /dev/null
+meas tran reference_second avg vrefsource#branch from=$&middle to=$&stop > /dev/null
+meas tran reference_level find v(vrefsource) at=$&start > /dev/null
+
+* report by block
+let switches_uw = -(switch_first + switch_second) / 2 * supply * 1e6
+let dac_drivers_uw = -(dac_first + dac_second) / 2 * supply * 1e6
+let comparator_uw = -(cmp_first + cmp_second) / 2 * supply * 1e6
+let bias_uw = -(bias_first + bias_second) / 2 * supply * 1e6
+let preamp_uw = -(preamp_first + preamp_second) / 2 * supply * 1e6
+let logic_uw = -(logic_first + logic_second) / 2 * supply * 1e6
+let reference_uw = -(reference_first + reference_second) / 2 * reference_level * 1e6
+let analog_uw = switches_uw + dac_drivers_uw + comparator_uw + bias_uw
 let total_uw = analog_uw + preamp_uw + logic_uw + reference_uw
-echo analog_uw = $&analog_uw
-echo preamp_uw = $&preamp_uw
-echo logic_uw = $&logic_uw
-echo reference_uw = $&reference_uw
-echo total_uw = $&total_uw
+let logic_change_pct = 100 * (logic_second / logic_first - 1)
+let analog_change_pct = 100 * ((switch_second + dac_second + cmp_second + bias_second) / (switch_first + dac_first + cmp_first + bias_first) - 1)
+echo "switches_uw = $&switches_uw"
+echo "dac_drivers_uw = $&dac_drivers_uw"
+echo "comparator_uw = $&comparator_uw"
+echo "bias_uw = $&bias_uw"
+echo "preamp_uw = $&preamp_uw"
+echo "reference_uw = $&reference_uw"
+echo "logic_uw = $&logic_uw"
+echo "analog_uw = $&analog_uw"
+echo "total_uw = $&total_uw"
+echo "logic_change_pct = $&logic_change_pct"
+echo "analog_change_pct = $&analog_change_pct"
+
+* write each strobe with the VALID rise that follows it
+let half = supply / 2
+echo "t_strobe t_valid" > strobes.tsv
+let index = 1
+while index <= 30
+  let t_strobe = -1
+  meas tran t_strobe when v(strobe)=$&half rise=$&index > /dev/null
+  if t_strobe < 0
+    break
+  end
+  let t_valid = -1
+  meas tran t_valid when v(xsar.xcomparator.valid)=$&half rise=1 from=$&t_strobe > /dev/null
+  echo "$&t_strobe $&t_valid" >> strobes.tsv
+  let index = index + 1
+end
 .endc
 .end

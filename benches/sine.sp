@@ -3,6 +3,7 @@ Whole-circuit sine conversion
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include cosim.inc
 .include drivers.inc
+.include strobe_steps.inc
 
 .param tclk = {1/4.8meg}
 .param fin = 87.5k
@@ -15,6 +16,36 @@ Whole-circuit sine conversion
 * sample rate, 16 conversions cover 16 evenly spaced phases, two of them crests.
 .param first_sample = {(18 + 24) * tclk}
 .param phase = {90 - 360 * fin * first_sample}
+
+* analog top
+XSAR inp inn vref sample te strobe
++ ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0
++ pl8 pl7 pl6 pl5 pl4 pl3 pl2 pl1 pl0
++ nh8 nh7 nh6 nh5 nh4 nh3 nh2 nh1 nh0
++ nl8 nl7 nl6 nl5 nl4 nl3 nl2 nl1 nl0
++ cmp vddp vdd 0 goldcrest_sar
+
+* time-step bounds after the strobes of the 18 conversions
+.param first_strobe = {(5 + 14) * tclk}
+.param tconv = {24 * tclk}
+XSTEPS0 conversion_bursts at={first_strobe + 0*tconv} tclk={tclk}
+XSTEPS1 conversion_bursts at={first_strobe + 1*tconv} tclk={tclk}
+XSTEPS2 conversion_bursts at={first_strobe + 2*tconv} tclk={tclk}
+XSTEPS3 conversion_bursts at={first_strobe + 3*tconv} tclk={tclk}
+XSTEPS4 conversion_bursts at={first_strobe + 4*tconv} tclk={tclk}
+XSTEPS5 conversion_bursts at={first_strobe + 5*tconv} tclk={tclk}
+XSTEPS6 conversion_bursts at={first_strobe + 6*tconv} tclk={tclk}
+XSTEPS7 conversion_bursts at={first_strobe + 7*tconv} tclk={tclk}
+XSTEPS8 conversion_bursts at={first_strobe + 8*tconv} tclk={tclk}
+XSTEPS9 conversion_bursts at={first_strobe + 9*tconv} tclk={tclk}
+XSTEPS10 conversion_bursts at={first_strobe + 10*tconv} tclk={tclk}
+XSTEPS11 conversion_bursts at={first_strobe + 11*tconv} tclk={tclk}
+XSTEPS12 conversion_bursts at={first_strobe + 12*tconv} tclk={tclk}
+XSTEPS13 conversion_bursts at={first_strobe + 13*tconv} tclk={tclk}
+XSTEPS14 conversion_bursts at={first_strobe + 14*tconv} tclk={tclk}
+XSTEPS15 conversion_bursts at={first_strobe + 15*tconv} tclk={tclk}
+XSTEPS16 conversion_bursts at={first_strobe + 16*tconv} tclk={tclk}
+XSTEPS17 conversion_bursts at={first_strobe + 17*tconv} tclk={tclk}
 
 * supplies and reference
 VDD vdd 0 {vdd}
@@ -42,7 +73,7 @@ set num_threads=1
 let conversions = 16
 let tclk = 1/4.8e6
 let run = 0.5e-6 + (5 + 24 * (conversions + 2)) * tclk
-save v(fin_value) v(amplitude_value) v(sample) v(done) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
+save v(vdd) v(strobe) v(xsar.xblocks.xcomparator.valid) v(fin_value) v(amplitude_value) v(sample) v(done) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 tran 1n $&run 0 5n
 
 * write the sampling instants
@@ -73,6 +104,23 @@ while index <= conversions
     end
     echo "$row" >> done.tsv
   end
+  let index = index + 1
+end
+
+* write each strobe with the VALID rise that follows it
+meas tran supply find v(vdd) at=1u > /dev/null
+let half = supply / 2
+echo "t_strobe t_valid" > strobes.tsv
+let index = 1
+while index <= 10 * (conversions + 2)
+  let t_strobe = -1
+  meas tran t_strobe when v(strobe)=$&half rise=$&index > /dev/null
+  if t_strobe < 0
+    break
+  end
+  let t_valid = -1
+  meas tran t_valid when v(xsar.xblocks.xcomparator.valid)=$&half rise=1 from=$&t_strobe > /dev/null
+  echo "$&t_strobe $&t_valid" >> strobes.tsv
   let index = index + 1
 end
 

@@ -10,22 +10,38 @@
 + NH8 NH7 NH6 NH5 NH4 NH3 NH2 NH1 NH0
 + NL8 NL7 NL6 NL5 NL4 NL3 NL2 NL1 NL0
 + CMP VDDP VDD VSS
+XBLOCKS INP INN VREF SAMPLE TE STROBE
++ PH8 PH7 PH6 PH5 PH4 PH3 PH2 PH1 PH0
++ PL8 PL7 PL6 PL5 PL4 PL3 PL2 PL1 PL0
++ NH8 NH7 NH6 NH5 NH4 NH3 NH2 NH1 NH0
++ NL8 NL7 NL6 NL5 NL4 NL3 NL2 NL1 NL0
++ CMP VDDP VDD VDD VDD VDD VSS goldcrest_sar_blocks
+.ends goldcrest_sar
+
+* blocks with their supplies apart
+* VDD is split by block so that the power bench can measure each share.
+.subckt goldcrest_sar_blocks INP INN VREF SAMPLE TE STROBE
++ PH8 PH7 PH6 PH5 PH4 PH3 PH2 PH1 PH0
++ PL8 PL7 PL6 PL5 PL4 PL3 PL2 PL1 PL0
++ NH8 NH7 NH6 NH5 NH4 NH3 NH2 NH1 NH0
++ NL8 NL7 NL6 NL5 NL4 NL3 NL2 NL1 NL0
++ CMP VDDP VDDSWITCH VDDDAC VDDCMP VDDBIAS VSS
 
 * sampling switches
-XSWITCHP INP TOPP SAMPLE VDD VSS bootstrap
-XSWITCHN INN TOPN SAMPLE VDD VSS bootstrap
+XSWITCHP INP TOPP SAMPLE VDDSWITCH VSS bootstrap
+XSWITCHN INN TOPN SAMPLE VDDSWITCH VSS bootstrap
 
 * capacitor arrays
 XDACP TOPP SAMPLE
 + PH8 PH7 PH6 PH5 PH4 PH3 PH2 PH1 PH0 PL8 PL7 PL6 PL5 PL4 PL3 PL2 PL1 PL0
-+ VREF VSS VDD cdac
++ VREF VSS VDDDAC cdac
 XDACN TOPN SAMPLE
 + NH8 NH7 NH6 NH5 NH4 NH3 NH2 NH1 NH0 NL8 NL7 NL6 NL5 NL4 NL3 NL2 NL1 NL0
-+ VREF VSS VDD cdac
++ VREF VSS VDDDAC cdac
 
 * comparator and bias
-XCOMPARATOR TOPP TOPN TE STROBE IBIAS CMP VDDP VDD VSS comparator
-XBIAS IBIAS VDD VSS bias
+XCOMPARATOR TOPP TOPN TE STROBE IBIAS CMP VDDP VDDCMP VSS comparator
+XBIAS IBIAS VDDBIAS VSS bias
 
 * wire estimates
 * Top plates run from the switches across the array to the comparator, about 300 um each.
@@ -72,4 +88,4 @@ CWNL3 NL3 VSS 4f
 CWNL2 NL2 VSS 4f
 CWNL1 NL1 VSS 4f
 CWNL0 NL0 VSS 4f
-.ends goldcrest_sar
+.ends goldcrest_sar_blocks

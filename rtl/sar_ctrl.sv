@@ -73,12 +73,20 @@ module sar_ctrl (
         if (!RST_N) begin
             cycle  <= LAST_CYCLE;
             SAMPLE <= 1'b0;
-            armed  <= 1'b0;
         end else if (running) begin
             cycle  <= next_cycle;
             SAMPLE <= next_cycle <= LAST_TRACK;
-            armed  <= next_cycle >= FIRST_TRIAL;
         end
+
+    // Arm the SAR register from the falling edge of cycle 13 to that of cycle 0
+    // The register clears half a period after DATA has loaded it at the rising
+    // edge of cycle 0, so the clear never races DATA's gated clock. Armed is set
+    // only in cycle 13, so the idle count held in reset never arms it.
+    always_ff @(negedge CLK or negedge RST_N)
+        if (!RST_N)
+            armed <= 1'b0;
+        else if (running)
+            armed <= cycle == FIRST_TRIAL || (armed && cycle != 5'd0);
 
     // Gate enables
     // Armed separates a real cycle 23 from the idle count held in reset.
@@ -96,8 +104,6 @@ module sar_ctrl (
     sar_clock_gate done_gate   (.CLK(CLK),     .GATE(load_done), .GCLK(done_clock));
 
     // Register decisions at the falling edge after each strobe
-    // Armed clears the register at the rising edge of cycle 0, after DATA
-    // has sampled it on the same edge (a timed hold path).
     always_ff @(negedge sar_clock or negedge armed)
         if (!armed) begin
             up   <= '0;

@@ -120,6 +120,34 @@ def test_bits_need_ten_columns():
         measure.bits_to_codes([[1.8] * 9])
 
 
+# strobe to VALID
+def test_strobe_to_valid_gives_each_delay():
+    strobes = np.arange(4) * 208e-9 + 1e-6
+    delays = np.array([1.8e-9, 2.5e-9, 1.9e-9, 1.7e-9])
+    found = measure.strobe_to_valid(strobes, strobes + delays)
+    assert found == pytest.approx(delays, abs=1e-15)
+    assert measure.worst(found) == pytest.approx(2.5e-9)
+    assert measure.worst(found[::-1]) == pytest.approx(2.5e-9)
+
+
+def test_strobe_without_valid_fails():
+    strobes = np.arange(3) * 208e-9 + 1e-6
+    valid = strobes + 2e-9
+    valid[1] = -1
+    with pytest.raises(measure.MeasurementError, match="strobe 2"):
+        measure.strobe_to_valid(strobes, valid)
+
+
+def test_valid_after_the_next_strobe_fails():
+    # a stall that outlasts the strobe finds the next strobe's VALID
+    strobes = np.arange(3) * 208e-9 + 1e-6
+    valid = strobes + 2e-9
+    valid[0] = strobes[1] + 2e-9
+    valid[1] = strobes[1] + 3e-9
+    with pytest.raises(measure.MeasurementError, match="strobe 1"):
+        measure.strobe_to_valid(strobes, valid)
+
+
 def test_missing_column_fails():
     with pytest.raises(measure.MeasurementError):
         measure.read_table(os.path.join(CASES, "done_missing_bit.tsv"), ["t_done", "d0"])
@@ -131,10 +159,17 @@ def test_garbled_value_fails():
 
 
 # post script on hand-written run folders
-def run_post(kind, folder, conversions):
+def run_post(kind, folder, conversions, strobes=4):
     return subprocess.run(
-        [sys.executable, POST, kind, "--folder", folder, "--conversions", str(conversions)],
+        [sys.executable, POST, kind, "--folder", folder, "--conversions", str(conversions),
+         "--strobes", str(strobes)],
         capture_output=True, text=True, check=False)
+
+
+def write_strobes(folder, delays):
+    strobes = np.arange(len(delays)) * 208e-9 + 4e-6
+    rows = "".join(f"{t:.9e} {t + d:.9e}\n" for t, d in zip(strobes, delays))
+    (folder / "strobes.tsv").write_text("t_strobe t_valid\n" + rows)
 
 
 def test_levels_case_gives_known_figures():
@@ -144,6 +179,22 @@ def test_levels_case_gives_known_figures():
     assert float(figures["max_error_lsb"]) == pytest.approx(2.0)
     assert int(figures["overrange_error_codes"]) == 3
     assert int(figures["first_done_delta_lsb"]) == 1
+    assert float(figures["strobe_to_valid_ns"]) == pytest.approx(2.5)
+    assert int(figures["strobes"]) == 4
+
+
+def test_post_fails_on_too_few_strobes():
+    result = run_post("levels", os.path.join(CASES, "levels_run"), 11, strobes=5)
+    assert result.returncode != 0
+    assert "max_error_lsb" not in result.stdout
+
+
+def test_power_post_reports_the_slowest_decision(tmp_path):
+    write_strobes(tmp_path, [1.9e-9, 6.1e-9, 2.0e-9])
+    result = run_post("power", str(tmp_path), 0, strobes=3)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert float(figures["strobe_to_valid_ns"]) == pytest.approx(6.1)
 
 
 def test_sine_case_pairs_each_done_with_its_own_sample(tmp_path):
@@ -162,6 +213,7 @@ def test_sine_case_pairs_each_done_with_its_own_sample(tmp_path):
     rows = "".join(f"{t:.9e} " + " ".join(f"{b:.2f}" for b in row) + "\n" for t, row in zip(done_times, bits))
     (tmp_path / "done.tsv").write_text(header + rows)
     (tmp_path / "stimulus.tsv").write_text(f"frequency amplitude\n{frequency} 0.944\n")
+    write_strobes(tmp_path, [2e-9] * 4)
     result = run_post("sine", str(tmp_path), 16)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
@@ -179,6 +231,7 @@ def test_sine_post_fails_on_too_few_conversions(tmp_path):
     (tmp_path / "samples.tsv").write_text("t_sample\n1e-6\n")
     (tmp_path / "done.tsv").write_text("t_done d9 d8 d7 d6 d5 d4 d3 d2 d1 d0\n2e-6 1.8 0 0 0 0 0 0 0 0 0\n")
     (tmp_path / "stimulus.tsv").write_text("frequency amplitude\n87500 0.944\n")
+    write_strobes(tmp_path, [2e-9] * 4)
     result = run_post("sine", str(tmp_path), 16)
     assert result.returncode != 0
     assert "max_error_lsb" not in result.stdout

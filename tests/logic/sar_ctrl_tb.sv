@@ -79,14 +79,15 @@ module sar_ctrl_tb;
         since_release++;
     end
 
-    // Check the start state after each rising edge of cycle 0
+    // Check the start state from the rising edge of cycle 1
+    // The SAR register clears at the falling edge of cycle 0.
     always @(posedge sample) begin
         for (int k = 0; k < 36; k++) begin
             if (control_edges[k] > 2)
                 fail($sformatf("control %0d moved %0d times", k, control_edges[k]));
             control_edges[k] = 0;
         end
-        @(negedge clk);
+        @(posedge clk);
         if (ph !== '1 || nh !== '1 || pl !== '0 || nl !== '0)
             fail("DAC not in its start state while sampling");
     end
