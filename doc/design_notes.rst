@@ -16,7 +16,7 @@ Miller bumps beyond the rails
    At slow_cold the standard pfet's threshold is near 1 V, so lightly driven inverter outputs floated at each edge and bumped 10 to 40 mV beyond VDD + 0.1 V for a few ps. Low-threshold pull-downs and resized stages keep every node inside the limit, with 0.25 mV of margin at slow_cold.
 
 KICKB below VSS with the real comparator load
-   The sampling-switch and DAC benches first loaded the top plates with a lone nfet_01v8_lvt gate in place of the comparator. With the real preamplifier there (off, fed by the bias cell), the bootstrap stress row was missed at slow_cold by 49 uV for 3.4 ps. KICK's fast fall coupled KICKB 0.1 V below VSS through the gate-to-drain capacitance of its inverter. A wider pull-down made it worse (1.7215 V against 1.72 V), and a low-threshold pull-up moved the worst stress to another edge (1.743 V). A 2 x 2 um MIM capacitor on KICKB divides the bump and leaves 4.5 mV of margin at slow_cold. In the CI run of the change, the whole circuit's analog power at tt rose from 2.67 uW to 3.07 uW, which the capacitor's own charge does not explain. The cause was not analysed.
+   The sampling-switch and DAC benches first loaded the top plates with a lone nfet_01v8_lvt gate in place of the comparator. With the real preamplifier there (off, fed by the bias cell), the bootstrap stress row was missed at slow_cold by 49 uV for 3.4 ps. KICK's fast fall coupled KICKB 0.1 V below VSS through the gate-to-drain capacitance of its inverter. A wider pull-down made it worse (1.7215 V against 1.72 V), and a low-threshold pull-up moved the worst stress to another edge (1.743 V). A 2 x 2 um MIM capacitor on KICKB divides the bump and leaves 4.5 mV of margin at slow_cold. In the CI run of the change, the whole circuit's analog power at tt rose from 2.67 uW to 3.07 uW, which the capacitor's own charge (about 12 nW) does not explain. The rise came from one stalled latch decision in the power run (see "Latch decisions stalled by long time steps" below), not from the capacitor.
 
 Solver tolerance in the block benches
    With ngspice's default reltol of 1e-3 the DAC benches showed false settling tails of 0.2 to 0.4 mV, which read as up to 1 % of LSB-weight error, and missed stress peaks a few ps wide. The sampling-switch and DAC block benches use Gear integration with reltol 1e-5.
@@ -37,7 +37,13 @@ Skew at the pins smaller than at the sources
    The kit buffer falls faster than it rises, so 0.5 ns of TE-before-STROBE skew at the bench's sources reached the comparator pins as only 0.38 to 0.43 ns. The history bench drives 0.65 ns and prints the skew that it applied at the pins.
 
 First DONE after power-up one bit off with an early comparator
-   An early cut of the comparator, run in the whole-circuit levels bench at tt, gave 112 for the first DONE after the supply ramp and 56 for a later conversion of the same level. The first conversion's decisions each came one strobe late, so every bit took the previous decision. The cut that followed gives equal codes at all three corners. The cause in the early cut was not analysed, and the ``powerup_code`` row now guards the case.
+   An early cut of the comparator, run in the whole-circuit levels bench at tt, gave 112 for the first DONE after the supply ramp and 56 for a later conversion of the same level. The first conversion's decisions each came one strobe late, so every bit took the previous decision. The cut that followed gives equal codes at all three corners. The early cut is not in the project's history, so it could not be run again. The mechanism that registers the previous decision is the stalled decision described in the next note, which those runs did not guard against. The ``powerup_code`` row guards the case, and every whole-circuit run now bounds its time step after each strobe and prints its slowest decision.
+
+Latch decisions stalled by long time steps
+   The whole-circuit runs let ngspice take steps of up to 5 ns. A StrongARM latch near balance grows its imbalance with a time constant of about 0.13 ns, and an implicit integrator with a step of more than twice that time constant does not grow it at all. In the power run at tt, one strobe (cycle 21 of the first measured conversion, with both top plates at 0.888 V) held both latch outputs near 0.76 V for 93 ns and drew 5.05 pJ, where every other strobe drew 0.21 to 0.42 pJ. That one strobe was the 0.46 uW by which the analog power rose with the KICKB capacitor. When such a stall outlasts the strobe, the SR latch keeps the previous decision and the logic registers it. Each whole-circuit deck now holds a burst of breakpoints every 200 ps for 6 ns after every strobe's clock edge (``benches/strobe_steps.inc``), which keeps the steps there under 100 ps, and prints the slowest time from STROBE rising to VALID rising, which the ``decision_*`` rows hold to 5 ns.
+
+Breakpoint bursts that cost twelve times the run
+   The first bursts were PULSE sources with a 50 ps period. Each period puts four breakpoints into the run, and ngspice restarts its step at a tenth of the gap after each one, so a four-conversion sine run at tt grew from 11,117 to 134,106 time points and from 62 s to 7 min 9 s. A PWL source with one point every 200 ps keeps the largest step near 90 ps and adds about 135 points a strobe.
 
 Bias
 ----
