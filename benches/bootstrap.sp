@@ -34,7 +34,8 @@ XCLOADN OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XLOADBIAS LOADIBIAS VDD 0 bias
 XLOADPRE OUT OUTN LOADOUTP LOADOUTN 0 VDD LOADIBIAS VDD 0 preamp
 
-* SAMPLE load of the two cdac reset inverters
+* SAMPLE load of the two cdac reset inverters and the top level's wire estimate
+CWSAMPLE SAMPLE 0 20f
 XMPCDACP CDACP SAMPLE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMNCDACP CDACP SAMPLE 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XMPCDACN CDACN SAMPLE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -64,6 +65,10 @@ echo "ron_max_ohm = $&ronmax"
 echo "ron_min_ohm = $&ronmin"
 
 * worst stress of any device over the run
+* No gate-to-channel or drain-to-source voltage may pass VDD + 0.1 V. The boosted nodes are so held
+* to what the kit's own logic sees on the same supply, VDD across a gate between edges and Miller
+* overshoots at them (the SAMPLE buffer's are printed). The rule follows VDD rather than the kit's
+* 1.95 V rating, because at 1.98 V every 1.8 V device of the converter is already above that rating.
 echo "bootstrap: device stress"
 let vdd = v(switchvdd)
 let vss = 0 * vdd
@@ -139,6 +144,8 @@ let gatestress = (gatestress + s + abs(gatestress - s)) / 2
 let s = abs(boostbot - kickb)
 let gatestress = (gatestress + s + abs(gatestress - s)) / 2
 let s = abs(kickb - vss)
+let gatestress = (gatestress + s + abs(gatestress - s)) / 2
+let s = abs(kickb - vdd)
 let gatestress = (gatestress + s + abs(gatestress - s)) / 2
 let s = abs(gate - passgate)
 let gatestress = (gatestress + s + abs(gatestress - s)) / 2
@@ -226,6 +233,73 @@ meas tran overtime INTEG beyond from=0.1u to=32.5u
 let overps = overtime * 1e12
 echo "stress_over_ps = $&overps"
 
+* steady stress and edge bumps
+* Each SAMPLE edge opens a window from 1 ns before to 10 ns after it. Outside the windows the
+* worst voltage is the steady one. Inside, each edge's peak and its time beyond VDD + 10 mV are kept,
+* and bump_ps is the longest such time at one edge.
+let tclock = 1/4.8e6
+let near = 0 * vdd
+let bump = 0
+let bumptime = 0
+let driverbump = 0
+let nearby10 = stress gt (mean(vdd) + 0.01)
+let edge = 0
+while edge < 13
+  let tedge = (12 * edge + 11) * tclock
+  if edge % 2 = 1
+    let tedge = (12 * edge + 12) * tclock
+  end
+  let tfrom = tedge - 1e-9
+  let tto = tedge + 10e-9
+  let near = near + (time gt tfrom) * (time lt tto)
+  meas tran edgepeak MAX stress from=$&tfrom to=$&tto
+  meas tran edgetime INTEG nearby10 from=$&tfrom to=$&tto
+  meas tran samplehigh MAX sample from=$&tfrom to=$&tto
+  meas tran samplelow MIN sample from=$&tfrom to=$&tto
+  if edgepeak > bump
+    let bump = edgepeak
+  end
+  if edgetime > bumptime
+    let bumptime = edgetime
+  end
+  if samplehigh - mean(vdd) > driverbump
+    let driverbump = samplehigh - mean(vdd)
+  end
+  if 0 - samplelow > driverbump
+    let driverbump = 0 - samplelow
+  end
+  let edge = edge + 1
+end
+let steady = stress * (1 - near)
+meas tran steadypeak MAX steady from=0.1u to=32.5u
+let steadybeyond = steadypeak - mean(vdd)
+let bumpbeyond = bump - mean(vdd)
+let bumpps = bumptime * 1e12
+
+* width of the worst bump, the longest time that one edge stays beyond half its height
+let halfway = stress gt (mean(vdd) + bumpbeyond / 2)
+let halfwidth = 0
+let edge = 0
+while edge < 13
+  let tedge = (12 * edge + 11) * tclock
+  if edge % 2 = 1
+    let tedge = (12 * edge + 12) * tclock
+  end
+  let tfrom = tedge - 1e-9
+  let tto = tedge + 10e-9
+  meas tran edgehalf INTEG halfway from=$&tfrom to=$&tto
+  if edgehalf > halfwidth
+    let halfwidth = edgehalf
+  end
+  let edge = edge + 1
+end
+let bumphalfps = halfwidth * 1e12
+echo "steady_beyond_vdd_v = $&steadybeyond"
+echo "bump_beyond_vdd_v = $&bumpbeyond"
+echo "bump_half_width_ps = $&bumphalfps"
+echo "bump_ps = $&bumpps"
+echo "sample_driver_bump_v = $&driverbump"
+
 * supply power of the pair over two conversions
 echo "bootstrap: power"
 let supplypower = -i(vswitchsupply) * v(switchvdd)
@@ -236,7 +310,6 @@ echo "power_uw = $&poweruw"
 * hold-mode feedthrough of the differential top-plate voltage
 echo "bootstrap: hold-mode feedthrough"
 let held = v(out) - v(outn)
-let tclock = 1/4.8e6
 let worst = 0
 let window = 0
 while window < 6
