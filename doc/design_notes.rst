@@ -18,6 +18,32 @@ Miller bumps beyond the rails
 KICKB below VSS with the real comparator load
    The sampling-switch and DAC benches first loaded the top plates with a lone nfet_01v8_lvt gate in place of the comparator. With the real preamplifier there (off, fed by the bias cell), the bootstrap stress row was missed at slow_cold by 49 uV for 3.4 ps. KICK's fast fall coupled KICKB 0.1 V below VSS through the gate-to-drain capacitance of its inverter. A wider pull-down made it worse (1.7215 V against 1.72 V), and a low-threshold pull-up moved the worst stress to another edge (1.743 V). A 2 x 2 um MIM capacitor on KICKB divides the bump and leaves 4.5 mV of margin at slow_cold. In the CI run of the change, the whole circuit's analog power at tt rose from 2.67 uW to 3.07 uW, which the capacitor's own charge does not explain. The cause was not analysed.
 
+Stress at the crossing corners
+   At the crossing corners of the specification's ranges (``signoff sim benches/crossings.toml bootstrap``), the cut of ef6ed7f missed the stress row at fs_cold_low by 1.8 mV. SAMPLED rose to 1.7218 V for 18 ps at a turn-off, coupled through XMNINV2 as SAMPLEB rose, and every cold corner at 1.62 V sat within 0 to 18 mV of the limit. The bumps came from several stages in turn: SAMPLE itself (the kit buffer's own overshoot, 94 mV beyond VDD), SAMPLED at turn-off, PASSGATE at turn-on (VDD + 0.094 V across XMNKICK), GATELOW as HOLD rose, and KICK below VSS as the cascode drained the gate at the fast corners.
+
+   The bench first lacked the top level's 20 fF wire estimate on SAMPLE, and with it the buffer's overshoot fell to 40 mV or less. The cut now divides each remaining bump where it forms instead of retiming the chain. A 2 x 2 um MIM capacitor loads SAMPLED and another loads HOLD, a third couples PASSGATE to the bottom plate, XMNINV4 is an 8 um lvt device, and a 4 um keeper holds KICK while tracking. XMNCHARGE is 6 um and XMNINV5 1.5 um, so that the bottom plate stays at VSS as PASSGATE falls. A fourth kick unit takes the gate lower before the bottom plate is grounded. The worst margin over the three locked corners and the ten crossing corners is now 45.8 mV (ss_cold_high), and no bump passes VDD + 0.055 V.
+
+   These attempts failed, each run on the schematic at the corners named:
+
+   - Low-threshold pull-ups (pfet_01v8_lvt, L 0.35 um) in XMPINV2, XMPPASS and XMPLOW. Their longer channels coupled SAMPLED's rise into PASSGATE, and the margin fell to -44 mV at slow_cold and -49 mV at fs_cold_low.
+   - The PASSGATE capacitor to VSS rather than to the bottom plate. PASSGATE then lagged the bottom plate at turn-on, with VDD + 0.095 V across the boost pfet at fast_hot.
+   - XMNINV2 narrowed from 2 um to 1 um. SAMPLED still reached VDD + 0.090 V at slow_cold.
+   - No PASSGATE capacitor once SAMPLED had its load. At the first turn-on, with the top plate at 0 V and 1.38 V at IN, the gate rose faster than the top plate followed, and the switch's gate-to-drain voltage reached VDD + 0.143 V at ff_rc_high_hot.
+   - XMPINV4 widened to 12 um and 16 um, to cut the gate's rise that the kick capacitors couple into KICK. The same first turn-on reached VDD + 0.084 V and VDD + 0.120 V at fast_hot.
+   - A 3 x 3 um or 4 x 4 um load on KICKB with the 16 um XMPINV4, to release the bottom plate later. The gate then rose on a grounded plate, with VDD + 0.128 V and VDD + 0.140 V across XMNFOLLOW at fast_hot.
+   - Two kick units instead of three. The gate stayed higher after the kick, with VDD + 0.071 V to VDD + 0.097 V across XMNFOLLOW at ss_hot_low when the bottom plate was grounded.
+   - XMNFOLLOW narrowed to 0.5 um or lengthened to 0.5 um, to slow the gate's rise. KICK's overshoot lasted longer, and the margin at fast_hot fell to 13 mV.
+   - XMPINV5 narrowed to 1 um, to ground the bottom plate later at turn-off. The margin at ss_rc_low_hot stayed at 34 mV, against 51 mV with the fourth kick unit.
+   - The keeper removed, or XMNCHARGE and XMNINV5 back at 4 um and 1 um. Each left 34 to 35 mV at the worst corner, so both were kept.
+
+   Note that with the final cut the margin still depends on the SAMPLE driver. Without the wire estimate in the bench it is 7 mV at fs_cold_low, set by SAMPLE itself at VDD + 0.093 V, while the switch's own nodes stay within VDD + 0.065 V. The pair's supply power at tt rose from 0.15 uW to 0.28 uW.
+
+Switch resistance at slow, hot, low supply
+   The worst corner for Ron is ss, 85 C and 1.62 V, which the locked corners do not cover. The cut of ef6ed7f gave 191 ohm there (ss_hot_low and ss_rc_low_hot) against 200 ohm. The boost capacitor grew from 17 x 17 um to 21 x 21 um, and the switch from 8 um to 8.5 um, which gives 172 ohm. The fourth kick unit costs about 5 ohm of that. The switch's extra junction and overlap on the top plate move the DAC reach by less than 1 mV, to 0.9824, 0.9846 and 0.9793 V at tt, slow_cold and fast_hot (``signoff sim signoff/goldcrest.toml dac``).
+
+Terminal voltages against the kit's rating
+   The bench holds every gate-to-channel and drain-to-source voltage to VDD + 0.1 V, the rule of plain logic on the same supply. At fast_hot that allows 2.08 V against the kit's 1.95 V rating of 1.8 V devices, and the cut of ef6ed7f reached 2.057 V in edge bumps on SAMPLED and GATELOW. The bench now also prints the worst voltage outside the 11 ns around each SAMPLE edge (``steady_beyond_vdd_v``), the worst bump (``bump_beyond_vdd_v``), the longest time that one edge spends beyond half the worst bump's height (``bump_half_width_ps``) or beyond VDD + 10 mV (``bump_ps``), and the SAMPLE buffer's own overshoot (``sample_driver_bump_v``). Over the thirteen corners the steady figure is at most 0.11 mV and the worst bump 54 mV, and at fast_hot the worst voltage is 2.033 V. The widest excursion is KICK's after each turn-on, 15 to 36 mV beyond VDD and more than 10 mV beyond it for up to 1.7 ns, because the kick capacitors couple the gate's rise into KICK while the gate follows IN back from the charge shared with the top plate.
+
 Solver tolerance in the block benches
    With ngspice's default reltol of 1e-3 the DAC benches showed false settling tails of 0.2 to 0.4 mV, which read as up to 1 % of LSB-weight error, and missed stress peaks a few ps wide. The sampling-switch and DAC block benches use Gear integration with reltol 1e-5.
 
