@@ -17,10 +17,32 @@ XMN2H pbias nbias degen VSS sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=1
 
 * degeneration, 4 x 75 kohm
 * The pair leaves 71 mV across it at tt (n UT ln 8), so 300 kohm sets 0.24 uA.
-XR1 degen r12 VSS sky130_fd_pr__res_xhigh_po_0p35 l=10.2
-XR2 r12 r23 VSS sky130_fd_pr__res_xhigh_po_0p35 l=10.2
-XR3 r23 r34 VSS sky130_fd_pr__res_xhigh_po_0p35 l=10.2
-XR4 r34 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=10.2
+* Each segment is drawn 10.2 um long. See the temperature coefficient below for
+* the length that is simulated.
+XR1 degen t1 VSS sky130_fd_pr__res_xhigh_po_0p35 l={seg_l_sim}
+XR2 r12 t2 VSS sky130_fd_pr__res_xhigh_po_0p35 l={seg_l_sim}
+XR3 r23 t3 VSS sky130_fd_pr__res_xhigh_po_0p35 l={seg_l_sim}
+XR4 r34 t4 VSS sky130_fd_pr__res_xhigh_po_0p35 l={seg_l_sim}
+
+* res_xhigh_po temperature coefficient, a model correction and not a drawn part
+* ngspice drops the kit's tc1 and tc2 for res_xhigh_po, because the kit writes the
+* body as an expression in v(t1,t2), and it cannot pass temper into a subcircuit
+* parameter such as l. The body of a drawn segment (10.2 - 0.0592 um) is therefore
+* simulated as two parts in series: the kit segment with its body scaled to its value
+* at 125 C, and a plain resistor that adds the rest of body (1 + tc1 (T - 25) +
+* tc2 (T - 25)^2), with the kit's own tc1, tc2 and sheet resistance. Both parts stay
+* positive below 125 C, which keeps the network passive, and together they make the
+* segment's thermal noise. Drop the four series parts with the wire estimates once
+* the cell is drawn.
+.param seg_body = {sw_sky130_fd_pr__res_xhigh_po_rs*(10.2 - 0.0592)/(0.35 - 0.056 + 2*sw_polycd - 0.0672*0.34)}
+.param seg_tc1 = {-1.47e-3 - 5e-7*sw_sky130_fd_pr__res_xhigh_po_rs}
+.param seg_hot = {1 + seg_tc1*100 + 2.7e-6*100*100}
+.param seg_l_sim = {0.0592 + (10.2 - 0.0592)*seg_hot}
+.param seg_rest = {seg_body*(1 + seg_tc1*(temper - 25) + 2.7e-6*(temper - 25)**2 - seg_hot)}
+RTC1 t1 r12 r={seg_rest}
+RTC2 t2 r23 r={seg_rest}
+RTC3 t3 r34 r={seg_rest}
+RTC4 t4 VSS r={seg_rest}
 
 * pmos mirrors
 * 60 nA/um and L = 4 for matching and output resistance, gm/ID 13 at tt
