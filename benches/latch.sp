@@ -2,12 +2,14 @@ Latch decision time at the preamplifier output common mode
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/preamp.sp
 .include ../cells/latch.sp
+.include ../cells/bias.sp
 
 * supplies
 VDD vdd 0 {vdd}
 
-* bias current, standing in for the bias cell
-IBIAS vdd ibias DC 0.5u
+* bias cell, with a sense source on its output
+XBIAS ibiasc vdd 0 bias
+VIBIAS ibiasc ibias 0
 
 * replica preamplifier, enabled with shorted inputs, sets the common mode
 VCM cmin 0 0.9
@@ -33,12 +35,14 @@ CLQ q 0 5f
 
 .control
 set num_threads=1
-save v(clk) v(q) v(valid) v(vdd) v(cmref) v(inp) v(inn)
+save v(clk) v(q) v(valid) v(vdd) v(cmref) v(inp) v(inn) i(VIBIAS)
 tran 0.01n 200n
 
 * read supply and common mode
 meas tran vddv find v(vdd) at=10n
 meas tran cmv find v(cmref) at=140n
+meas tran ibias_a avg i(VIBIAS) from=10n to=40n
+let ibias_ua = ibias_a*1e6
 let half = vddv/2
 
 * first decision must read 0
@@ -56,5 +60,6 @@ else
 end
 echo "decision_ns = $&decision"
 echo "input_cm_v = $&cmv"
+echo "ibias_ua = $&ibias_ua"
 .endc
 .end

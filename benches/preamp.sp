@@ -2,13 +2,15 @@ Preamplifier gain, output common mode and time constant
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/preamp.sp
 .include ../cells/latch.sp
+.include ../cells/bias.sp
 
 * supplies
 VDD vdd 0 {vdd}
 VDDP vddp 0 {vdd}
 
-* bias current, standing in for the bias cell
-IBIAS vdd ibias DC 0.5u
+* bias cell, with a sense source on its output
+XBIAS ibiasc vdd 0 bias
+VIBIAS ibiasc ibias 0
 
 * enable held on through kit buffers
 XBEN vdd 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
@@ -27,7 +29,7 @@ XLOAD outp outn 0 q qb valid vdd 0 latch
 
 .control
 set num_threads=1
-save v(outp) v(outn) i(VDDP) v(inp) i(VINP)
+save v(outp) v(outn) i(VDDP) v(inp) i(VINP) i(VIBIAS)
 tran 0.02n 600n
 
 * measure before and after the step
@@ -37,6 +39,7 @@ meas tran after find vd at=595n
 meas tran cm find v(outp) at=295n
 meas tran cmn find v(outn) at=295n
 meas tran tail_a avg i(VDDP) from=200n to=295n
+meas tran ibias_a avg i(VIBIAS) from=200n to=295n
 let gain = (after - before)/2m
 let out_cm = (cm + cmn)/2
 let target = before + 0.632*(after - before)
@@ -47,6 +50,8 @@ echo "gain = $&gain"
 echo "out_cm_v = $&out_cm"
 echo "tau_ns = $&tau_ns"
 echo "tail_ua = $&tail_ua"
+let ibias_ua = ibias_a*1e6
+echo "ibias_ua = $&ibias_ua"
 
 * input capacitance per side for a differential signal, part of C_p
 ac lin 1 1Meg 1Meg

@@ -1,6 +1,7 @@
 Preamplifier supply current with the enable low
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/comparator.sp
+.include ../cells/bias.sp
 
 .param half=104.1667n
 
@@ -8,8 +9,9 @@ Preamplifier supply current with the enable low
 VDD vdd 0 {vdd}
 VDDP vddp 0 {vdd}
 
-* bias current, standing in for the bias cell designed elsewhere
-IBIAS vdd ibias DC 0.5u
+* bias cell, with a sense source on its output
+XBIAS ibiasc vdd 0 bias
+VIBIAS ibiasc ibias 0
 
 * three conversion cycles, a last TE without strobe, then a tracking-length pause
 VTE tea 0 PULSE(0 {vdd} 100n 0.1n 0.1n {half - 0.1n} {2*half} 4)
@@ -28,7 +30,7 @@ XLOAD cmp 0 0 vdd vdd cmpbuf sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-save i(VDDP) v(xdut.en) v(te)
+save i(VDDP) v(xdut.en) v(te) i(VIBIAS)
 tran 0.1n 3.6u
 
 * find where the last enable ends
@@ -43,6 +45,8 @@ let early_to = enoff + 100n
 meas tran late avg i(VDDP) from=$&late_from to=$&late_to
 meas tran early avg i(VDDP) from=$&enoff to=$&early_to
 meas tran on avg i(VDDP) from=150n to=200n
+meas tran ibias_a avg i(VIBIAS) from=10n to=90n
+let ibias_ua = ibias_a*1e6
 let current = -late*1e9
 let recovery = -early*1e9
 let on_current = -on*1e6
@@ -50,5 +54,6 @@ echo "te_hold_ns = $&hold"
 echo "on_current_ua = $&on_current"
 echo "recovery_na = $&recovery"
 echo "current_na = $&current"
+echo "ibias_ua = $&ibias_ua"
 .endc
 .end
