@@ -33,10 +33,12 @@ XMDN2 OUTN OUTN VDDP VDDP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12
 XMDN3 OUTN OUTN VDDP VDDP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * cross-coupled load units
-* One unit against three diode units halves the load conductance, which doubles the
-* gain at the same output common mode. Its loop gain stays near 1/3.
-XMXP OUTP OUTN VDDP VDDP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XMXN OUTN OUTP VDDP VDDP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* One unit against three diode units cancels part of the diode conductance, which
+* raises the gain at the same output common mode. The unit is 0.48 wide, not 0.42,
+* to keep 10 % of gain margin at slow_cold and sf_cold_low, where the bias cell gives
+* little more than half its typical current. Its loop gain stays near 0.4.
+XMXP OUTP OUTN VDDP VDDP sky130_fd_pr__pfet_01v8_lvt w=0.48 l=2 as=0.14 ad=0.14 ps=1.54 pd=1.54
+XMXN OUTN OUTP VDDP VDDP sky130_fd_pr__pfet_01v8_lvt w=0.48 l=2 as=0.14 ad=0.14 ps=1.54 pd=1.54
 
 * output equalizer, on while EN is low
 * minimum size, it only has to equalize within a half period
