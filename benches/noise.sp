@@ -2,31 +2,36 @@ Comparator input noise estimate from .noise
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/comparator.sp
 .include ../cells/latch.sp
+.include ../cells/bias.sp
 
 * These figures are estimates from .noise at fixed bias points, because ngspice has
-* no periodic noise analysis and its devices are silent in transient. The cells hold
-* no poly resistors, so every noise source is a MOS device. The post script
+* no periodic noise analysis and its devices are silent in transient. The post script
 * integrates the spectra that this deck writes.
 
 * supplies
 VDD vdd 0 {vdd}
 VDDP vddp 0 {vdd}
 
-* bias current, standing in for the bias cell designed elsewhere
-IBIAS vdd ibias DC 0.5u
+* bias cell, with a sense source on its output
+XBIAS ibiasc vdd 0 bias
+VIBIAS ibiasc ibias 0
 
 * comparator at its on bias, TE high and the latch in reset
+* Only the comparator's ports and its labelled nets OUTP and OUTN are probed, so the
+* deck runs unchanged on the extracted core.
 XBTE vdd 0 0 vdd vdd te sky130_fd_sc_hd__buf_2
 XBST 0 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
 VINP inp 0 DC 0.9 AC 1
 VINN inn 0 DC 0.9
 XDUT inp inn te strobe ibias cmp vddp vdd 0 comparator
 
-* latch alone at its decision bias, inputs at the preamplifier output common mode
+* schematic latch alone, clocked, inputs at the preamplifier output common mode
 * The clock is held high and the symmetric latch rests at its balance point, where
-* .noise gives the input-referred density during integration.
+* .noise gives the input-referred density during integration and the operating point
+* gives the input pair's gm/ID and threshold. A replica preamplifier with its own bias
+* cell sets the common mode.
 VLCM lcm 0 DC 0.9
-IBREP vdd ibrep DC 0.5u
+XBIASR ibrep vdd 0 bias
 XREP lcm lcm lref lrefn vdd 0 ibrep vdd 0 preamp
 VLP lref linp DC 0 AC 1
 VLN lref linn DC 0
@@ -34,6 +39,23 @@ XLAT linp linn vdd lq lqb lvalid vdd 0 latch
 
 .control
 set num_threads=1
+
+* operating points of the bias and the latch input pair
+op
+let ibias_ua = i(VIBIAS)*1e6
+let out_cm_v = (v(xdut.outp) + v(xdut.outn))/2
+let latch_cm_v = v(lref)
+let pair_gm = (@m.xlat.xm1.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xlat.xm2.msky130_fd_pr__pfet_01v8_lvt[gm])/2
+let pair_id = (abs(@m.xlat.xm1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xlat.xm2.msky130_fd_pr__pfet_01v8_lvt[id]))/2
+let pair_gm_id = pair_gm/pair_id
+let pair_vth_v = (abs(@m.xlat.xm1.msky130_fd_pr__pfet_01v8_lvt[vth]) + abs(@m.xlat.xm2.msky130_fd_pr__pfet_01v8_lvt[vth]))/2
+let pair_id_ua = pair_id*1e6
+echo "ibias_ua = $&ibias_ua"
+echo "out_cm_v = $&out_cm_v"
+echo "latch_cm_v = $&latch_cm_v"
+echo "pair_id_ua = $&pair_id_ua"
+set gmidval = "$&pair_gm_id"
+set vthval = "$&pair_vth_v"
 
 * preamplifier noise spectra, integrated by the post script
 noise v(xdut.outp, xdut.outn) VINP dec 20 1 10G
@@ -45,22 +67,17 @@ wrdata preamp_noise.tsv inoise_spectrum onoise_spectrum
 
 * latch noise at its balance point, 1 Hz to 500 MHz
 * The band is the noise bandwidth of a 1 ns integration window, shorter than the
-* decision times of the latch bench. At the balance point the regeneration devices
-* count as if they sat at the input. During integration they act only after the input
-* pair has amplified the signal by about (gm/ID)*|Vtp|, taken as 3.5, so their share
-* is divided by that gain while the input pair keeps its own.
+* decision times of the latch bench. The post script divides the share of every
+* device but the input pair by the integration gain.
 noise v(xlat.outb, xlat.outa) VLP dec 20 1 500Meg 1
 setplot noise4
-let balance = inoise_total
-let pair = sqrt(inoise_total.m.xlat.xm1.msky130_fd_pr__pfet_01v8_lvt^2 + inoise_total.m.xlat.xm2.msky130_fd_pr__pfet_01v8_lvt^2)
-let integration_gain = 3.5
-let latch_own = sqrt(pair^2 + (balance^2 - pair^2)/integration_gain^2)*1e3
-let balance = balance*1e3
-set latchval = "$&latch_own"
+let balance = inoise_total*1e3
+let pair = sqrt(inoise_total.m.xlat.xm1.msky130_fd_pr__pfet_01v8_lvt^2 + inoise_total.m.xlat.xm2.msky130_fd_pr__pfet_01v8_lvt^2)*1e3
 set balanceval = "$&balance"
+set pairval = "$&pair"
 
 * record the latch figures for the post script
-echo "latch_mv_rms latch_balance_mv_rms" > latch_noise.tsv
-echo "$latchval $balanceval" >> latch_noise.tsv
+echo "latch_balance_mv_rms latch_pair_mv_rms pair_gm_id pair_vth_v" > latch_noise.tsv
+echo "$balanceval $pairval $gmidval $vthval" >> latch_noise.tsv
 .endc
 .end

@@ -11,18 +11,20 @@ XMCN CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 as=0.19 ad=0.19 ps=1
 XMT TAIL CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * input pair
-* pfet_01v8_lvt so that the gates work from 0.75 V to 1.55 V of common mode,
-* 2 um wide to load the preamplifier with under 10 fF
-XM1 XA INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XM2 XB INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* pfet_01v8_lvt so that the gates work from 0.75 V to 1.55 V of common mode.
+* 4 um wide so that the regeneration devices' noise, divided by the integration gain
+* (gm/ID)|Vth| of this pair, stays small at the hot corners, where |Vth| is 0.1 V.
+XM1 XA INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XM2 XB INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * cross-coupled pair
 * The PMOS are half the input pair. The NMOS use L 0.5 because their flicker noise
-* leads the latch's .noise at the balance point.
-XM3 OUTA OUTB XA VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XM4 OUTB OUTA XB VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XM5 OUTA OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XM6 OUTB OUTA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* leads the latch's .noise at the balance point. Both are wide enough to leave the
+* input pair saturated at the balance point with a 1.62 V supply and 0.9 V inputs.
+XM3 OUTA OUTB XA VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM4 OUTB OUTA XB VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM5 OUTA OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XM6 OUTB OUTA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * resets to VSS, minimum size
 XMRA XA CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
