@@ -1,29 +1,34 @@
 Comparator history shift by bisection
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/comparator.sp
+.include ../cells/bias.sp
 
 .param pre=0.1 vtest=0 skew=0 tehigh=0
-.param half=104.1667n
+.param half=104.1667n start=40n
 
 * supplies
 VDD vdd 0 {vdd}
 VDDP vddp 0 {vdd}
 
-* bias current, standing in for the bias cell designed elsewhere
-IBIAS vdd ibias DC 0.5u
+* bias cell, with a sense source on its output
+XBIAS ibiasc vdd 0 bias
+VIBIAS ibiasc ibias 0
+
+* mismatch flag, 1 in a mismatch sample
+VMC mcflag 0 {MC_MM_SWITCH}
 
 * clock phases through kit buffers
 * TE covers the low half before each strobe and can fall early by skew, or stay high.
 * The buffers fall faster than they rise, so 0.65 ns at the sources gives at least
 * 0.5 ns at the comparator pins, printed as skew_applied_ns.
-VTE tea 0 PULSE({tehigh*vdd} {vdd} 200n 0.1n 0.1n {half - 0.1n - skew} {2*half})
-VST sta 0 PULSE(0 {vdd} {200n + half - 0.05n} 0.1n 0.1n {half - 0.1n} {2*half})
+VTE tea 0 PULSE({tehigh*vdd} {vdd} {start} 0.1n 0.1n {half - 0.1n - skew} {2*half})
+VST sta 0 PULSE(0 {vdd} {start + half - 0.05n} 0.1n 0.1n {half - 0.1n} {2*half})
 XBTE tea 0 0 vdd vdd te sky130_fd_sc_hd__buf_2
 XBST sta 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
 
-* sampling switch sets the 0.9 V common mode until 150 ns
-VSMP smpa 0 PULSE({vdd} 0 150n 0.2n 0.2n 1u 2u)
-VSMPB smpba 0 PULSE(0 {vdd} 150n 0.2n 0.2n 1u 2u)
+* sampling switch holds the 0.9 V common mode until 20 ns
+VSMP smpa 0 PULSE({vdd} 0 20n 0.2n 0.2n 1u 2u)
+VSMPB smpba 0 PULSE(0 {vdd} 20n 0.2n 0.2n 1u 2u)
 XBSMP smpa 0 0 vdd vdd smp sky130_fd_sc_hd__buf_2
 XBSMPB smpba 0 0 vdd vdd smpb sky130_fd_sc_hd__buf_2
 VCM cm 0 0.9
@@ -32,9 +37,9 @@ XSPP cm smpb inp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 
 XSNN cm smp inn 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XSPN cm smpb inn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* bottom-plate drive: preceding trial from 200 ns, test trial from the second te
-VBP botpa 0 PWL(0 0.5 200n 0.5 201n {0.5 + pre/2} {200n + 2*half} {0.5 + pre/2} {201n + 2*half} {0.5 + vtest/2})
-VBN botna 0 PWL(0 0.5 200n 0.5 201n {0.5 - pre/2} {200n + 2*half} {0.5 - pre/2} {201n + 2*half} {0.5 - vtest/2})
+* bottom-plate drive: preceding trial from the first te, test trial from the second
+VBP botpa 0 PWL(0 0.5 {start} 0.5 {start + 1n} {0.5 + pre/2} {start + 2*half} {0.5 + pre/2} {start + 1n + 2*half} {0.5 + vtest/2})
+VBN botna 0 PWL(0 0.5 {start} 0.5 {start + 1n} {0.5 - pre/2} {start + 2*half} {0.5 - pre/2} {start + 1n + 2*half} {0.5 - vtest/2})
 RBP botpa botp 100
 RBN botna botn 100
 
@@ -42,6 +47,8 @@ RBN botna botn 100
 XCTP inp botp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCTN inn botn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
+* Only the comparator's ports and its labelled net VALID are probed, so the deck
+* runs unchanged on the extracted core.
 XDUT inp inn te strobe ibias cmp vddp vdd 0 comparator
 
 * logic input as the decision's load
@@ -49,15 +56,33 @@ XLOAD cmp 0 0 vdd vdd cmpbuf sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-save v(cmp) v(vdd) v(te) v(strobe)
 set appliedval = "0"
 let shifts = vector(3)
 let trips = vector(6)
 let failed = 0
 let variant = 0
 
-* run the nominal, TE-held-high and skewed cases
-foreach mode nominal te_high skew
+* read the bias current and the mismatch flag
+op
+let ibias_ua = i(VIBIAS)*1e6
+let sample = v(mcflag)
+set ibiasval = "$&ibias_ua"
+set sampleval = "$&sample"
+destroy all
+let ibias_ua = $ibiasval
+let sample = $sampleval
+save v(cmp) v(vdd) v(te) v(strobe) v(xdut.valid)
+if (ibias_ua lt 0.05) or (ibias_ua gt 5)
+  echo "history: bias current $&ibias_ua uA is not a live operating point"
+  let failed = failed + 1
+end
+
+* run the nominal, TE-held-high and skewed cases, the nominal alone in a mismatch sample
+set modes = ( nominal te_high skew )
+if sample > 0.5
+  set modes = ( nominal )
+end
+foreach mode $modes
   if variant = 1
     alterparam tehigh = 1
     alterparam skew = 0
@@ -79,12 +104,20 @@ foreach mode nominal te_high skew
       let mid = (low + high)/2
       alterparam vtest = $&mid
       reset
-      tran 0.05n 610n
+
+      * A StrongARM near balance is not regenerated, or decides wrongly, when ngspice
+      * takes long steps or restarts its integration at a train of breakpoints, so the
+      * step is held at 0.1 ns. 0.3 ns moved the trip point at tt.
+      tran 0.1n 380n
       let first = -1
       let second = -1
       let supply = -1
-      meas tran first find v(cmp) at=400n > /dev/null
-      meas tran second find v(cmp) at=600n > /dev/null
+      let valid1 = -1
+      let valid2 = -1
+      meas tran first find v(cmp) at=240n > /dev/null
+      meas tran second find v(cmp) at=375n > /dev/null
+      meas tran valid1 find v(xdut.valid) at=240n > /dev/null
+      meas tran valid2 find v(xdut.valid) at=375n > /dev/null
       meas tran supply find v(vdd) at=10n > /dev/null
 
       * record the applied skew once
@@ -98,20 +131,25 @@ foreach mode nominal te_high skew
       set firstval = "$&first"
       set secondval = "$&second"
       set supplyval = "$&supply"
+      set valid1val = "$&valid1"
+      set valid2val = "$&valid2"
       destroy all
       let first = $firstval
       let second = $secondval
       let supply = $supplyval
+      let valid1 = $valid1val
+      let valid2 = $valid2val
 
       * check both decisions before using them
-      if supply < -0.5
-        let failed = failed + 1
-      end
-      if first < -0.5
+      if (supply < -0.5) or (first < -0.5) or (valid1 < -0.5) or (valid2 < -0.5)
         let failed = failed + 1
       end
       if second < -0.5
         echo "history: $mode pre=$pre step $&step measure failed"
+        let failed = failed + 1
+      end
+      if (valid1 lt 0.8*supply) or (valid2 lt 0.8*supply)
+        echo "history: $mode pre=$pre step $&step VALID low after a strobe"
         let failed = failed + 1
       end
       let firstbit = first gt supply/2
@@ -157,14 +195,17 @@ let shift_te = shifts[1]
 let shift_skew = shifts[2]
 let trip_pos = trips[0]*1e3
 let trip_neg = trips[1]*1e3
+echo "ibias_ua = $&ibias_ua"
 echo "trip_after_pos_mv = $&trip_pos"
 echo "trip_after_neg_mv = $&trip_neg"
 echo "shift_mv = $&shift"
-echo "shift_te_high_mv = $&shift_te"
-echo "shift_skew_mv = $&shift_skew"
+if sample < 0.5
+  echo "shift_te_high_mv = $&shift_te"
+  echo "shift_skew_mv = $&shift_skew"
+  echo "skew_applied_ns = $appliedval"
+end
 let resolution = 40/2^13
 echo "resolution_mv = $&resolution"
 echo "failed_checks = $&failed"
-echo "skew_applied_ns = $appliedval"
 .endc
 .end

@@ -11,7 +11,7 @@ STUB = os.path.join(ROOT, "tests", "cases", "comparator_stub.sp")
 
 # kit models at the typical corner, in the order the kit's own library loads them
 MODELS = """
-.param MC_MM_SWITCH=0
+.param MC_MM_SWITCH={mismatch}
 .param MC_PR_SWITCH=0
 .param corner_factor=1
 .param process_mc_factor=1
@@ -31,7 +31,7 @@ MODELS = """
 """
 
 
-def run_history(tmp_path, offset, shift, stuck=0):
+def run_history(tmp_path, offset, shift, stuck=0, mismatch=0):
     pdk = os.environ.get("PDK_ROOT")
     assert pdk, "PDK_ROOT must name the process kits"
     kit = os.path.join(pdk, "sky130A", "libs.tech", "combined")
@@ -47,8 +47,9 @@ def run_history(tmp_path, offset, shift, stuck=0):
     for line in lines[1:]:
         if line.startswith(".include ../cells/comparator.sp"):
             line = ".include comparator_stub.sp"
+        line = line.replace("../cells/", os.path.join(ROOT, "cells") + "/")
         body.append(line.replace("$PDK_ROOT", pdk))
-    deck = "\n".join([lines[0], MODELS.format(kit=kit)] + body) + "\n"
+    deck = "\n".join([lines[0], MODELS.format(kit=kit, mismatch=mismatch)] + body) + "\n"
     (tmp_path / "history.sp").write_text(deck)
     (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     result = subprocess.run(["ngspice", "-b", "history.sp"], cwd=tmp_path,
@@ -77,3 +78,17 @@ def test_a_stuck_decision_spoils_every_figure(tmp_path):
     assert figures["failed_checks"] > 0
     assert figures["shift_mv"] > 0.5
     assert figures["shift_skew_mv"] > 0.5
+
+
+def test_a_mismatch_sample_runs_the_nominal_case_alone(tmp_path):
+    result, figures = run_history(tmp_path, offset=-0.7e-3, shift=0.2e-3, mismatch=1)
+    assert result.returncode == 0, result.stderr[-2000:]
+    resolution = figures["resolution_mv"]
+    assert figures["failed_checks"] == 0
+    assert figures["shift_mv"] == pytest.approx(0.2, abs=2 * resolution)
+    assert figures["trip_after_pos_mv"] == pytest.approx(-0.6, abs=2 * resolution)
+    assert "shift_te_high_mv" not in figures
+    assert "shift_skew_mv" not in figures
+    steps = [line for line in result.stdout.splitlines() if line.startswith("history: ")]
+    assert len(steps) == 26
+    assert all(" nominal " in line for line in steps)
