@@ -21,6 +21,11 @@ iinjk 0 xbias.kick dc 0 ac 0
 .control
 set num_threads=1
 
+* solve operating points by gmin stepping from the start
+* The kit's res_xhigh_po can give a false operating point with its bodies near
+* 160 V, and ngspice's first direct Newton solve found one in some mismatch samples.
+option noopiter
+
 * solve the operating point
 op
 let ibias_ua = i(vsense) * 1e6

@@ -56,6 +56,11 @@ XLOAD cmp 0 0 vdd vdd cmpbuf sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
+
+* solve operating points by gmin stepping from the start
+* The kit's res_xhigh_po can give a false operating point with its bodies near
+* 160 V, and ngspice's first direct Newton solve found one in some mismatch samples.
+option noopiter
 set appliedval = "0"
 let shifts = vector(3)
 let trips = vector(6)

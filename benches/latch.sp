@@ -35,6 +35,11 @@ CLQ q 0 5f
 
 .control
 set num_threads=1
+
+* solve operating points by gmin stepping from the start
+* The kit's res_xhigh_po can give a false operating point with its bodies near
+* 160 V, and ngspice's first direct Newton solve found one in some mismatch samples.
+option noopiter
 save v(clk) v(q) v(valid) v(vdd) v(cmref) v(inp) v(inn) i(VIBIAS)
 tran 0.01n 200n
 

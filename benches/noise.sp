@@ -40,6 +40,11 @@ XLAT linp linn vdd lq lqb lvalid vdd 0 latch
 .control
 set num_threads=1
 
+* solve operating points by gmin stepping from the start
+* The kit's res_xhigh_po can give a false operating point with its bodies near
+* 160 V, and ngspice's first direct Newton solve found one in some mismatch samples.
+option noopiter
+
 * operating points of the bias and the latch input pair
 op
 let ibias_ua = i(VIBIAS)*1e6

@@ -29,6 +29,11 @@ XLOAD outp outn 0 q qb valid vdd 0 latch
 
 .control
 set num_threads=1
+
+* solve operating points by gmin stepping from the start
+* The kit's res_xhigh_po can give a false operating point with its bodies near
+* 160 V, and ngspice's first direct Newton solve found one in some mismatch samples.
+option noopiter
 save v(outp) v(outn) i(VDDP) v(inp) i(VINP) i(VIBIAS)
 tran 0.02n 600n
 

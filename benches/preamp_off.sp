@@ -30,6 +30,11 @@ XLOAD cmp 0 0 vdd vdd cmpbuf sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
+
+* solve operating points by gmin stepping from the start
+* The kit's res_xhigh_po can give a false operating point with its bodies near
+* 160 V, and ngspice's first direct Newton solve found one in some mismatch samples.
+option noopiter
 save i(VDDP) v(xdut.en) v(te) i(VIBIAS)
 tran 0.1n 3.6u
 

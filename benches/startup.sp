@@ -20,6 +20,11 @@ XLOAD common common loadp loadn 0 vdd load vdd 0 preamp
 
 .control
 set num_threads=1
+
+* solve operating points by gmin stepping from the start
+* The kit's res_xhigh_po can give a false operating point with its bodies near
+* 160 V, and ngspice's first direct Newton solve found one in some mismatch samples.
+option noopiter
 let run_us = 10
 
 * solve the live operating point at the full supply

@@ -36,7 +36,7 @@ XMDN3 OUTN OUTN VDDP VDDP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12
 * One unit against three diode units cancels part of the diode conductance, which
 * raises the gain at the same output common mode. The unit is 0.48 wide, not 0.42,
 * to keep 10 % of gain margin at slow_cold and sf_cold_low, where the bias cell gives
-* little more than half its typical current. Its loop gain stays near 0.4.
+* little more than half its typical current. Its loop gain is 0.36 at tt.
 XMXP OUTP OUTN VDDP VDDP sky130_fd_pr__pfet_01v8_lvt w=0.46 l=2 as=0.13 ad=0.13 ps=1.5 pd=1.5
 XMXN OUTN OUTP VDDP VDDP sky130_fd_pr__pfet_01v8_lvt w=0.46 l=2 as=0.13 ad=0.13 ps=1.5 pd=1.5
 

@@ -39,6 +39,15 @@ Skew at the pins smaller than at the sources
 First DONE after power-up one bit off with an early comparator
    An early cut of the comparator, run in the whole-circuit levels bench at tt, gave 112 for the first DONE after the supply ramp and 56 for a later conversion of the same level. The first conversion's decisions each came one strobe late, so every bit took the previous decision. The cut that followed gives equal codes at all three corners. The cause in the early cut was not analysed, and the ``powerup_code`` row now guards the case.
 
+Preamplifier gain at the cold corners on the bias cell
+   With the preamplifier fed from the bias cell and the resistors' temperature coefficient restored, the bias gives 0.272 uA at slow_cold and 0.316 uA at sf_cold_low, and the tail about 1.1 uA. The gain fell to 4.24 at slow_cold and 4.20 at sf_cold_low, against a minimum of 4. Widening the two cross-coupled load units from 0.42 um to 0.48 um gave 4.86 and 4.78, but the time constant at fs_cold_low rose to 6.88 ns, and to 7.29 ns once the latch input pair below was widened, against 7.2 ns for a 10 % margin. At 0.46 um the gain is 4.64 at slow_cold and 4.58 at sf_cold_low, and the time constant is 7.06 ns at fs_cold_low. The tail current was not raised, because the preamplifier's 0.8 uW budget at tt leaves room for about 8 % more.
+
+Latch noise with a derived integration gain
+   The noise bench divided the latch's regeneration noise by a fixed integration gain of 3.5. Derived from the latch input pair's gm/ID and threshold at its clocked balance point, the gain is 1.72 at tt, 3.89 at slow_cold and 0.28 at fast_hot, where the pair's threshold is 62 mV. The noise row then read 0.78 mV rms at fast_hot. A 0.5 um input pair length gave 0.30 mV rms but a decision time of 4.40 ns at slow_cold. A 0.3 um tail length gave 0.66 mV rms. A 4 um input pair gave 0.37 mV rms at fast_hot, but 0.98 mV rms at ff_hot_low and 0.71 mV rms at ss_rc_low_hot. At a 1.62 V supply with 0.9 V inputs, the cross-coupled devices left the input pair in triode at the balance point (0.08 V across it), so its gain was small and the NMOS pair's noise large. Doubling the cross-coupled devices (PMOS 2 um, NMOS 4 um) keeps the pair saturated. The row now reads at most 0.46 mV rms over the locked and crossing corners.
+
+Breakpoints that spoil the latch decision
+   The history bench first bounded the time step after each strobe with unconnected pulse sources, as for the whole-circuit benches. ngspice restarts its integration at first order after every breakpoint, which damps the latch's regeneration, so a train of breakpoints every 50 ps or 100 ps gave decisions of the wrong sign for inputs of a few uV. A 0.3 ns largest step moved the trip point too. The bench holds the step at 0.1 ns, which gives the same decisions as 0.05 ns near the trip point at tt.
+
 Bias
 ----
 
@@ -53,6 +62,12 @@ Start-up overshoot
 
 A missing start-up is caught only at slow_cold
    With the start-up circuit removed from a scratch copy, leakage alone started the loop in 4.66 us at tt and 1.50 us at fast_hot, which passes the 5 us row. At slow_cold the loop stayed at 0.8 nA, and the bench printed a failing t90 of 10 us. The start-up rows at slow_cold therefore carry the check.
+
+Resistor temperature coefficient lost in simulation
+   The kit writes the res_xhigh_po body as an expression in v(t1,t2), and ngspice then ignores its tc1 (-1.47e-3 - 5e-7 rs) and tc2 (2.7e-6, tnom 25 C). ngspice also cannot pass ``temper`` into a subcircuit parameter such as the segment length, so the body cannot be scaled there. A series resistor of body (tc1 (T - 25) + tc2 (T - 25)^2) beside each kit segment restored the coefficient, but it is negative above 25 C, and the preamplifier bench's transient diverged at tt. Each segment is now simulated as the kit segment with its body scaled to its 125 C value plus a positive series resistor that adds the rest. Note that the drawn length stays 10.2 um, and only the simulated body is scaled. The series parts are model corrections and must go, like the wire estimates, once the cell is drawn. With the coefficient the bias gives 0.489 uA at tt, 0.272 uA at slow_cold (0.322 uA without it) and 0.804 uA at fast_hot, and 0.289 uA to 0.776 uA over the crossing corners. ngspice turns a resistor that reads ``temper`` into a noiseless behavioural source, so the segments' thermal noise comes from the kit part alone.
+
+False operating point in mismatch samples at slow_cold
+   With the restored coefficient, 2 of 40 mismatch seeds at slow_cold found an operating point with the kit resistor bodies near 160 V and 40 uA out of IBIAS. The startup bench caught it, because IBIAS then never reached the live value, and printed a failing t90 of 10 us. ngspice's first direct Newton solve landed there. With ``option noopiter`` the solve starts from gmin stepping and found the live point in all 40 seeds, which the transient's final current confirms. Every bench that holds the bias cell sets that option.
 
 Logic and simulation
 --------------------
