@@ -1,6 +1,7 @@
 Comparator input noise estimate from .noise
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/comparator.sp
+.include ../cells/preamp.sp
 .include ../cells/latch.sp
 .include ../cells/bias.sp
 
@@ -29,7 +30,8 @@ XDUT inp inn te strobe ibias cmp vddp vdd 0 comparator
 * The clock is held high and the symmetric latch rests at its balance point, where
 * .noise gives the input-referred density during integration and the operating point
 * gives the input pair's gm/ID and threshold. A replica preamplifier with its own bias
-* cell sets the common mode.
+* cell sets the common mode. Both are schematic instances, included on their own so
+* that they stay when the comparator above is an extracted, flat netlist.
 VLCM lcm 0 DC 0.9
 XBIASR ibrep vdd 0 bias
 XREP lcm lcm lref lrefn vdd 0 ibrep vdd 0 preamp

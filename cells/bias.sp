@@ -32,9 +32,10 @@ XR4 r34 t4 VSS sky130_fd_pr__res_xhigh_po_0p35 l={seg_l_sim}
 * at 125 C, and a resistor that adds the rest of body (1 + tc1 (T - 25) +
 * tc2 (T - 25)^2), with the kit's own tc1, tc2 and sheet resistance. Both parts stay
 * positive below 125 C. A negative part would make the segment's end nodes unstable
-* in transient. ngspice turns a resistor that reads temper into a noiseless
-* behavioural source, so thermal noise comes from the kit part alone, about 12 % low
-* at tt. Drop the four series parts with the wire estimates once the cell is drawn.
+* in transient. ngspice makes both parts behavioural sources, which have no thermal
+* noise, so in .noise a segment makes only its heads' noise (a check at tt gave
+* 1.9 nV/sqrt(Hz) for a 75 kohm segment). Drop the four series parts with the wire
+* estimates once the cell is drawn.
 .param seg_body = {sw_sky130_fd_pr__res_xhigh_po_rs*(10.2 - 0.0592)/(0.35 - 0.056 + 2*sw_polycd - 0.0672*0.34)}
 .param seg_tc1 = {-1.47e-3 - 5e-7*sw_sky130_fd_pr__res_xhigh_po_rs}
 .param seg_hot = {1 + seg_tc1*100 + 2.7e-6*100*100}

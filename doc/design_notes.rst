@@ -64,7 +64,7 @@ A missing start-up is caught only at slow_cold
    With the start-up circuit removed from a scratch copy, leakage alone started the loop in 4.66 us at tt and 1.50 us at fast_hot, which passes the 5 us row. At slow_cold the loop stayed at 0.8 nA, and the bench printed a failing t90 of 10 us. The start-up rows at slow_cold therefore carry the check.
 
 Resistor temperature coefficient lost in simulation
-   The kit writes the res_xhigh_po body as an expression in v(t1,t2), and ngspice then ignores its tc1 (-1.47e-3 - 5e-7 rs) and tc2 (2.7e-6, tnom 25 C). ngspice also cannot pass ``temper`` into a subcircuit parameter such as the segment length, so the body cannot be scaled there. A series resistor of body (tc1 (T - 25) + tc2 (T - 25)^2) beside each kit segment restored the coefficient, but it is negative above 25 C, and the preamplifier bench's transient diverged at tt. Each segment is now simulated as the kit segment with its body scaled to its 125 C value plus a positive series resistor that adds the rest. Note that the drawn length stays 10.2 um, and only the simulated body is scaled. The series parts are model corrections and must go, like the wire estimates, once the cell is drawn. With the coefficient the bias gives 0.489 uA at tt, 0.272 uA at slow_cold (0.322 uA without it) and 0.804 uA at fast_hot, and 0.289 uA to 0.776 uA over the crossing corners. ngspice turns a resistor that reads ``temper`` into a noiseless behavioural source, so the segments' thermal noise comes from the kit part alone.
+   The kit writes the res_xhigh_po body as an expression in v(t1,t2), and ngspice then ignores its tc1 (-1.47e-3 - 5e-7 rs) and tc2 (2.7e-6, tnom 25 C). ngspice also cannot pass ``temper`` into a subcircuit parameter such as the segment length, so the body cannot be scaled there. A series resistor of body (tc1 (T - 25) + tc2 (T - 25)^2) beside each kit segment restored the coefficient, but it is negative above 25 C, and the preamplifier bench's transient diverged at tt. Each segment is now simulated as the kit segment with its body scaled to its 125 C value plus a positive series resistor that adds the rest. Note that the drawn length stays 10.2 um, and only the simulated body is scaled. The series parts are model corrections and must go, like the wire estimates, once the cell is drawn. With the coefficient the bias gives 0.489 uA at tt, 0.272 uA at slow_cold (0.322 uA without it) and 0.804 uA at fast_hot, and 0.289 uA to 0.776 uA over the crossing corners. Note that ngspice makes a behavioural source of a resistor whose value is an expression, the kit's body included, and such a source has no thermal noise. In .noise a 75 kohm segment gave 1.9 nV/sqrt(Hz) at tt, the noise of its two heads, against 35 nV/sqrt(Hz) for 75 kohm. The bias noise reaches the comparator as common mode, so the noise row does not see it.
 
 False operating point in mismatch samples at slow_cold
    With the restored coefficient, 2 of 40 mismatch seeds at slow_cold found an operating point with the kit resistor bodies near 160 V and 40 uA out of IBIAS. The startup bench caught it, because IBIAS then never reached the live value, and printed a failing t90 of 10 us. ngspice's first direct Newton solve landed there. With ``option noopiter`` the solve starts from gmin stepping and found the live point in all 40 seeds, which the transient's final current confirms. Every bench that holds the bias cell sets that option.
