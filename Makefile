@@ -12,7 +12,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 CONFIG := signoff/goldcrest.toml
 
-.PHONY: all setup cosim synth gmid test pytest test-logic test-gates sine signoff clean
+.PHONY: all setup cosim synth gmid test pytest test-logic test-gates sine crossings mismatch signoff clean
 
 all: cosim synth
 
@@ -90,6 +90,19 @@ test-gates: build/synth/sar_ctrl.sp
 sine: setup all
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) sine --corner tt
 	@cat build/signoff/goldcrest.sim.sine/spec/sine/tt/post.log
+
+# Block benches at the crossing corners, outside CI
+CROSSINGS := ss_hot_low,ss_cold_high,ff_hot_low,ff_cold_high,ss_rc_low_cold,ss_rc_low_hot,ff_rc_high_hot,ff_rc_high_cold,sf_cold_low,fs_cold_low
+
+crossings: setup all
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim benches/crossings.toml \
+	    bootstrap dac dac_settle preamp latch preamp_off noise startup bias history \
+	    --corner $(CROSSINGS) --out build/crossings
+
+# Levels and history mismatch samples at the far corners, outside CI
+mismatch: setup all
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) levels history \
+	    --corner slow_cold,fast_hot --out build/mismatch
 
 # Sign-off of every configuration
 signoff: setup all

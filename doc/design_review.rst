@@ -67,3 +67,18 @@ The plan of goldcrest-sar was read before any design work by reviewers who had n
      - serious
      - The ``startup`` bench takes the final current from a separately solved live operating point of the same corner and sample, and fails unless the ramped current settles within 3 % of it.
      - ``startup`` bench at every corner and over 5 mismatch samples.
+   * - R3
+     - The whole-circuit runs let ngspice take 5 ns steps, which do not regenerate a StrongARM decision near balance. In the power run at tt one strobe held both latch outputs near 0.76 V for 93 ns and drew 5.05 pJ, and a stall that outlasts the strobe registers the previous decision.
+     - serious
+     - Every whole-circuit deck holds a burst of breakpoints every 200 ps for 6 ns after each strobe's clock edge, and prints its slowest time from STROBE rising to VALID rising.
+     - Rows ``decision_sine``, ``decision_levels``, ``decision_levels_mismatch`` and ``decision_power`` (5 ns at most). Post-script tests with a missing VALID and a VALID after the next strobe.
+   * - R4
+     - ``armed`` cleared the SAR register asynchronously at the rising edge of cycle 0, the edge at which DATA loads it through its gated clock. On the synthesized netlist at fast_hot 0.19 ns of hold margin remained, and 0.42 ns more insertion delay on DATA's clock loads 0 for every bit.
+     - moderate
+     - ``armed`` is a falling-edge flop, set in cycle 13 and cleared in cycle 0, so the register clears half a period after DATA has loaded it and the idle count held in reset never arms it.
+     - The Icarus testbench on the RTL and on the gate netlist (``make test``), which checks every code and the DAC start state in cycle 1. The hold rows of the flow on the routed netlist are pending (``flow``).
+   * - R5
+     - At fast_hot the bootstrap's worst terminal voltage reached 2.057 V in edge bumps of tens of ps on SAMPLED and GATELOW, above the kit's 1.95 V rating for 1.8 V devices, which the bench's rule of VDD + 0.1 V allowed.
+     - minor
+     - The rule stays VDD + 0.1 V gate to channel and drain to source, because the supply range alone already puts up to 1.98 V across every 1.8 V gate in the converter and its logic. The switch now keeps every terminal within 0.11 mV of VDD between edges, and its bumps at most 54 mV above it (2.033 V at fast_hot).
+     - ``bootstrap`` bench (row ``bootstrap_stress``), which also prints ``steady_beyond_vdd_v``, ``bump_beyond_vdd_v`` and ``bump_half_width_ps`` at every corner.
