@@ -3,7 +3,7 @@
 
 Reads the tables that the whole-circuit decks write into their run folder:
 samples.tsv (t_sample), done.tsv (t_done d9 .. d0), stimulus.tsv and
-strobes.tsv (t_strobe t_valid).
+strobes.tsv (t_strobe delay).
 """
 
 import argparse
@@ -33,8 +33,8 @@ def reported_codes(folder):
 
 
 def judge_strobes(folder, minimum_strobes):
-    table = measure.read_table(os.path.join(folder, "strobes.tsv"), ["t_strobe", "t_valid"])
-    delays = measure.strobe_to_valid(table["t_strobe"], table["t_valid"])
+    table = measure.read_table(os.path.join(folder, "strobes.tsv"), ["t_strobe", "delay"])
+    delays = measure.strobe_to_valid(table["t_strobe"], table["delay"])
     if delays.size < minimum_strobes:
         raise measure.MeasurementError(f"only {delays.size} strobes, expected {minimum_strobes}")
     print(f"strobes = {delays.size}")

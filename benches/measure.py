@@ -92,24 +92,25 @@ def endpoint_fit(levels, codes):
     return codes - line
 
 
-def strobe_to_valid(t_strobe, t_valid):
-    """Delay from each STROBE rise to the VALID rise after it, in seconds.
+def strobe_to_valid(t_strobe, delay):
+    """Check each delay from a STROBE rise to the VALID rise after it, in seconds.
 
-    Every strobe must have a VALID rise before the next strobe.
+    A strobe with no VALID rise after it has a delay of zero or less, and every
+    VALID rise must come before the next strobe.
     """
     t_strobe = np.asarray(t_strobe, dtype=float)
-    t_valid = np.asarray(t_valid, dtype=float)
-    if t_strobe.shape != t_valid.shape or t_strobe.size == 0:
-        raise MeasurementError("strobe and VALID times must pair up")
+    delay = np.asarray(delay, dtype=float)
+    if t_strobe.shape != delay.shape or t_strobe.size == 0:
+        raise MeasurementError("strobe times and delays must pair up")
     if np.any(np.diff(t_strobe) <= 0):
         raise MeasurementError("strobe times do not rise")
-    missing = np.flatnonzero(t_valid <= t_strobe)
+    missing = np.flatnonzero(delay <= 0)
     if missing.size:
         raise MeasurementError(f"strobe {missing[0] + 1} at {t_strobe[missing[0]]:.4g} s has no VALID rise after it")
-    late = np.flatnonzero(t_valid[:-1] >= t_strobe[1:])
+    late = np.flatnonzero(t_strobe[:-1] + delay[:-1] >= t_strobe[1:])
     if late.size:
         raise MeasurementError(f"strobe {late[0] + 1} at {t_strobe[late[0]]:.4g} s has no VALID rise before the next strobe")
-    return t_valid - t_strobe
+    return delay
 
 
 def worst(values):

@@ -116,9 +116,10 @@ echo "total_uw = $&total_uw"
 echo "logic_change_pct = $&logic_change_pct"
 echo "analog_change_pct = $&analog_change_pct"
 
-* write each strobe with the VALID rise that follows it
+* write each strobe with its delay to the VALID rise that follows it
+* The delay is written apart because echo keeps six digits, 100 ps late in a run.
 let half = supply / 2
-echo "t_strobe t_valid" > strobes.tsv
+echo "t_strobe delay" > strobes.tsv
 let index = 1
 while index <= 30
   let t_strobe = -1
@@ -128,7 +129,8 @@ while index <= 30
   end
   let t_valid = -1
   meas tran t_valid when v(xsar.xcomparator.valid)=$&half rise=1 from=$&t_strobe > /dev/null
-  echo "$&t_strobe $&t_valid" >> strobes.tsv
+  let delay = t_valid - t_strobe
+  echo "$&t_strobe $&delay" >> strobes.tsv
   let index = index + 1
 end
 .endc

@@ -107,10 +107,11 @@ while index <= conversions
   let index = index + 1
 end
 
-* write each strobe with the VALID rise that follows it
+* write each strobe with its delay to the VALID rise that follows it
+* The delay is written apart because echo keeps six digits, 100 ps late in a run.
 meas tran supply find v(vdd) at=1u > /dev/null
 let half = supply / 2
-echo "t_strobe t_valid" > strobes.tsv
+echo "t_strobe delay" > strobes.tsv
 let index = 1
 while index <= 10 * (conversions + 2)
   let t_strobe = -1
@@ -120,7 +121,8 @@ while index <= 10 * (conversions + 2)
   end
   let t_valid = -1
   meas tran t_valid when v(xsar.xblocks.xcomparator.valid)=$&half rise=1 from=$&t_strobe > /dev/null
-  echo "$&t_strobe $&t_valid" >> strobes.tsv
+  let delay = t_valid - t_strobe
+  echo "$&t_strobe $&delay" >> strobes.tsv
   let index = index + 1
 end
 

@@ -124,7 +124,7 @@ def test_bits_need_ten_columns():
 def test_strobe_to_valid_gives_each_delay():
     strobes = np.arange(4) * 208e-9 + 1e-6
     delays = np.array([1.8e-9, 2.5e-9, 1.9e-9, 1.7e-9])
-    found = measure.strobe_to_valid(strobes, strobes + delays)
+    found = measure.strobe_to_valid(strobes, delays)
     assert found == pytest.approx(delays, abs=1e-15)
     assert measure.worst(found) == pytest.approx(2.5e-9)
     assert measure.worst(found[::-1]) == pytest.approx(2.5e-9)
@@ -132,20 +132,18 @@ def test_strobe_to_valid_gives_each_delay():
 
 def test_strobe_without_valid_fails():
     strobes = np.arange(3) * 208e-9 + 1e-6
-    valid = strobes + 2e-9
-    valid[1] = -1
+    delays = np.full(3, 2e-9)
+    delays[1] = -1 - strobes[1]
     with pytest.raises(measure.MeasurementError, match="strobe 2"):
-        measure.strobe_to_valid(strobes, valid)
+        measure.strobe_to_valid(strobes, delays)
 
 
 def test_valid_after_the_next_strobe_fails():
     # a stall that outlasts the strobe finds the next strobe's VALID
     strobes = np.arange(3) * 208e-9 + 1e-6
-    valid = strobes + 2e-9
-    valid[0] = strobes[1] + 2e-9
-    valid[1] = strobes[1] + 3e-9
+    delays = np.array([strobes[1] + 2e-9 - strobes[0], 3e-9, 2e-9])
     with pytest.raises(measure.MeasurementError, match="strobe 1"):
-        measure.strobe_to_valid(strobes, valid)
+        measure.strobe_to_valid(strobes, delays)
 
 
 def test_missing_column_fails():
@@ -168,8 +166,8 @@ def run_post(kind, folder, conversions, strobes=4):
 
 def write_strobes(folder, delays):
     strobes = np.arange(len(delays)) * 208e-9 + 4e-6
-    rows = "".join(f"{t:.9e} {t + d:.9e}\n" for t, d in zip(strobes, delays))
-    (folder / "strobes.tsv").write_text("t_strobe t_valid\n" + rows)
+    rows = "".join(f"{t:.9e} {d:.6e}\n" for t, d in zip(strobes, delays))
+    (folder / "strobes.tsv").write_text("t_strobe delay\n" + rows)
 
 
 def test_levels_case_gives_known_figures():
