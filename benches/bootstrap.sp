@@ -51,6 +51,11 @@ RRONLOAD RONOUT 0 100k
 
 .control
 set num_threads=1
+
+* start from gmin stepping
+* The kit's res_xhigh_po can give a false operating point with its bodies near
+* 160 V, and ngspice's first direct Newton solve found one in some mismatch samples.
+option noopiter
 save v(in) v(out) v(outn) v(sample) i(vswitchsupply) v(rampin) v(ronout)
 + v(switchvdd) v(xdut.sampleb) v(xdut.sampled) v(xdut.sampledb) v(xdut.kick) v(xdut.kickb) v(xdut.normid) v(xdut.hold) v(xdut.gatelow) v(xdut.gate) v(xdut.boosttop) v(xdut.boostbot) v(xdut.passgate)
 echo "bootstrap: transient, six conversions"

@@ -73,6 +73,11 @@ CWTOPN TOPN 0 5f
 
 .control
 set num_threads=1
+
+* start from gmin stepping
+* The kit's res_xhigh_po can give a false operating point with its bodies near
+* 160 V, and ngspice's first direct Newton solve found one in some mismatch samples.
+option noopiter
 save v(topp) v(topn) v(xdacp.lsbtop) v(xdacn.lsbtop)
 echo "dac: all weights"
 tran 0.1n 2.6u 0 1n

@@ -62,6 +62,11 @@ RINN innsource inn 1k
 
 .control
 set num_threads=1
+
+* start from gmin stepping
+* The kit's res_xhigh_po can give a false operating point with its bodies near
+* 160 V, and ngspice's first direct Newton solve found one in some mismatch samples.
+option noopiter
 let tclk = 1/4.8e6
 let start = 5 * tclk + 24 * tclk
 let middle = start + 24 * tclk
