@@ -12,16 +12,16 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 CONFIG := signoff/goldcrest.toml
 
-.PHONY: all setup cosim synth gmid test pytest test-logic test-gates sine signoff clean
+.PHONY: all setup cosim synth layout gmid test pytest test-logic test-gates sine signoff clean
 
-all: cosim synth
+all: cosim synth layout
 
 # Python environment for the tests and the benches' post scripts
 setup: $(VENV)/.done
 
 $(VENV)/.done:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q numpy pytest matplotlib
+	$(VENV)/bin/pip install -q numpy pytest matplotlib gdstk
 	touch $@
 
 # d_cosim library through ngspice's vlnggen
@@ -36,6 +36,12 @@ $(COSIM): rtl/sar_cosim.sv $(RTL)
 	cd build/cosim && ngspice vlnggen -- -sv --top-module sar_cosim sar_cosim.v ../../$(RTL) > vlnggen.log 2>&1
 	test -f $(COSIM) || { tail -20 build/cosim/vlnggen.log; exit 1; }
 	@echo "built $(COSIM)"
+
+# Comparator core layout
+layout: build/layout/comparator.gds
+
+build/layout/comparator.gds: layout/comparator.py $(VENV)/.done
+	$(PYTHON) layout/comparator.py $@
 
 # Synthesis to sky130_fd_sc_hd and a SPICE netlist
 synth: build/synth/sar_ctrl.sp
