@@ -39,6 +39,15 @@ Skew at the pins smaller than at the sources
 First DONE after power-up one bit off with an early comparator
    An early cut of the comparator, run in the whole-circuit levels bench at tt, gave 112 for the first DONE after the supply ramp and 56 for a later conversion of the same level. The first conversion's decisions each came one strobe late, so every bit took the previous decision. The cut that followed gives equal codes at all three corners. The cause in the early cut was not analysed, and the ``powerup_code`` row now guards the case.
 
+Latch offset from unbalanced wiring in the drawn core
+   The first drawn core wired each row in its own channel, and the StrongARM's nodes XA and XB got up to 0.6 fF of unequal wiring. In ``signoff sim`` runs at tt made while the core was drawn, the extracted core's trip point moved by 2.7 mV (0.03 mV on the schematic), and a 1 mV input was decided wrongly. The latch's P and N rows now share one channel, whose tracks nest XA, XB, OUTA and OUTB mirror-symmetrically about CLKB, and the P row is moved sideways until the stubs of the two rows keep clear. In the comparator configuration's sign-off run on a copy of the worktree whose cells had their wire estimates removed, the extracted core's trip point is +0.86 mV at tt, +1.39 mV at slow_cold and +0.45 mV at fast_hot.
+
+Decision slowed by the latch's wiring in the drawn core
+   With 10 to 15 fF of wiring on each StrongARM node, the extracted core took 4.8 ns at tt to decide in those runs, against 1.45 ns on the schematic. The shared channel, li ties for diodes and dummies, one stub for each two gates of a net, li bars under the tails, and the SR and VALID gates beside the output inverters bring XA and XB to about 5 fF and OUTA and OUTB to 7.6 fF. In the same run the decision takes 2.85 ns at tt, 4.65 ns at slow_cold and 2.17 ns at fast_hot, which leaves 7 % of margin at slow_cold.
+
+Second sample missed at slow_cold in the decision bench
+   The first decision bench sampled each input through minimum transmission gates, which at slow_cold moved the top plates only from +1 mV to +0.9 mV in 70 ns, so the second decision took the wrong sign on the schematic too. The bench samples the common mode once and steps the bottom plates, as the DAC does.
+
 Bias
 ----
 
