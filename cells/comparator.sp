@@ -36,8 +36,4 @@ XMEN2 EM1 HOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps
 XMBP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 XMBN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
-* wire estimates
-CWOUTP OUTP VSS 2f
-CWOUTN OUTN VSS 2f
-CWEN EN VSS 1f
 .ends comparator

@@ -57,8 +57,4 @@ XMBP2 QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26
 XMBN1 QB SA QBM1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 XMBN2 QBM1 Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 
-* wire estimates
-CWOUTA OUTA VSS 1f
-CWOUTB OUTB VSS 1f
-CWTAIL TAIL VSS 1f
 .ends latch

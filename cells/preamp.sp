@@ -45,8 +45,4 @@ XMXN OUTN OUTP VDDP VDDP sky130_fd_pr__pfet_01v8_lvt w=0.46 l=2 as=0.13 ad=0.13 
 XMEN OUTP ENB OUTN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XMEP OUTP EN OUTN VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
-* wire estimates
-CWOUTP OUTP VSS 2f
-CWOUTN OUTN VSS 2f
-CWTAIL TAIL VSS 1f
 .ends preamp
