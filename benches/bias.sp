@@ -1,14 +1,15 @@
 * Bias loop gain and output current
+.include ../cells/comparator.sp
 
 vdd vdd 0 {vdd}
 xbias ibias vdd 0 bias
 
-* comparator mirror input
-* The preamplifier takes IBIAS in its bias diode. It is held off, with its
-* inputs at the 0.9 V common mode.
+* comparator core as the mirror input
+* The core takes IBIAS in its preamplifier's bias diode. TE and STROBE are
+* held low, so the preamplifier is off, with its inputs at the 0.9 V common mode.
 vsense ibias load 0
 vcommon common 0 0.9
-XLOAD common common loadp loadn 0 vdd load vdd 0 preamp
+XLOAD common common 0 0 load loadcmp vdd vdd 0 comparator
 
 * injections at the two diode nodes
 * The loop stays closed. Each injection gives the transfer from one diode

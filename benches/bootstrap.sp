@@ -2,6 +2,7 @@
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/bootstrap.sp
+.include ../cells/comparator.sp
 
 .param tclock = {1/4.8e6}
 * tight tolerances, the hold-mode drift is a few uV
@@ -30,9 +31,9 @@ XDUTN INN OUTN SAMPLE SWITCHVDD 0 bootstrap
 * cdac array as one MIM plate (1.27 pF at tt)
 XCLOAD OUT 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCLOADN OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-* comparator input: the preamplifier, off as while tracking, fed by the bias cell
+* comparator core, off as while tracking, fed by the bias cell
 XLOADBIAS LOADIBIAS VDD 0 bias
-XLOADPRE OUT OUTN LOADOUTP LOADOUTN 0 VDD LOADIBIAS VDD 0 preamp
+XLOADCMP OUT OUTN 0 0 LOADIBIAS LOADCMP VDD VDD 0 comparator
 
 * SAMPLE load of the two cdac reset inverters and the top level's wire estimate
 CWSAMPLE SAMPLE 0 20f

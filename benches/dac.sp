@@ -3,6 +3,7 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/bootstrap.sp
 .include ../cells/cdac.sp
+.include ../cells/comparator.sp
 
 * tight tolerances, the steps are resolved to a few uV
 .options method=gear reltol=1e-5 vntol=1e-8 abstol=1e-14
@@ -64,9 +65,9 @@ XDACP TOPP SAMPLE PH8 PH7 PH6 PH5 PH4 PH3 PH2 PH1 PH0 0 0 0 0 0 0 0 0 0 VREF 0 V
 XDACN TOPN SAMPLE VDD VDD VDD VDD VDD VDD VDD VDD VDD NL8 NL7 NL6 NL5 NL4 NL3 NL2 NL1 NL0 VREF 0 VDD cdac
 
 * top-plate loads
-* comparator input: the preamplifier, on as during each te, fed by the bias cell
+* comparator core, its preamplifier on as during each te, fed by the bias cell
 XLOADBIAS LOADIBIAS VDD 0 bias
-XLOADPRE TOPP TOPN LOADOUTP LOADOUTN VDD 0 LOADIBIAS VDD 0 preamp
+XLOADCMP TOPP TOPN VDD 0 LOADIBIAS LOADCMP VDD VDD 0 comparator
 * routing from the array to the switch and comparator
 CWTOPP TOPP 0 5f
 CWTOPN TOPN 0 5f

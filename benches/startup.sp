@@ -1,16 +1,17 @@
 * Bias start-up from a supply ramp
+.include ../cells/comparator.sp
 
 * supply ramp from 0 V over 1 us
 * The dc value is used by the live operating point only.
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 xbias ibias vdd 0 bias
 
-* comparator mirror input
-* The preamplifier takes IBIAS in its bias diode. It is held off, with its
-* inputs at the 0.9 V common mode.
+* comparator core as the mirror input
+* The core takes IBIAS in its preamplifier's bias diode. TE and STROBE are
+* held low, so the preamplifier is off, with its inputs at the 0.9 V common mode.
 vsense ibias load 0
 vcommon common 0 0.9
-XLOAD common common loadp loadn 0 vdd load vdd 0 preamp
+XLOAD common common 0 0 load loadcmp vdd vdd 0 comparator
 
 * steer the operating point to the live state
 * The transient solves its own starting point with the supply at 0 V, where
