@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of goldcrest-sar was read before any design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it by hand calculation and reported only faults that they could show with a failing case, so the figures in the failing cases are hand calculations, not simulations. A second reading of the corrected plan added R1 and R2. The table keeps each fault, the fix that the plan now carries, and the test or run that covers it. Where the covering part is not built yet, its key on the pending list (``signoff/pending``) is named instead.
+The plan of goldcrest-sar was read before any design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it by hand calculation and reported only faults that they could show with a failing case, so the figures in the failing cases are hand calculations, not simulations. A second reading of the corrected plan added R1 and R2. A review of the first whole circuit on transistors added R3 to R10, each with its failing case from a simulation. The table keeps each fault, the fix that the plan now carries, and the test or run that covers it. Where the covering part is not built yet, its key on the pending list (``signoff/pending``) is named instead.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,28 @@ The plan of goldcrest-sar was read before any design work by reviewers who had n
      - minor
      - The rule stays VDD + 0.1 V gate to channel and drain to source, because the supply range alone already puts up to 1.98 V across every 1.8 V gate in the converter and its logic. The switch now keeps every terminal within 0.11 mV of VDD between edges, and its bumps at most 54 mV above it (2.033 V at fast_hot).
      - ``bootstrap`` bench (row ``bootstrap_stress``), which also prints ``steady_beyond_vdd_v``, ``bump_beyond_vdd_v`` and ``bump_half_width_ps`` at every corner.
+   * - R6
+     - The comparator benches were fed an ideal 0.5 uA at every corner, while the bias cell gives about 0.27 uA at slow_cold once the resistor's temperature coefficient, which ngspice drops for res_xhigh_po, is put back. The preamplifier gain then fell to 4.24 at slow_cold and 4.20 at sf, -40 C, 1.62 V, against a minimum of 4.
+     - serious
+     - The bias cell restores the coefficient in simulation (each resistor segment's body at its 125 C value plus a series part for the rest), every comparator bench is fed by the bias cell and prints the current it gets, and the preamplifier's cross-coupled load units are 0.46 um wide in place of 0.42 um.
+     - Rows ``preamp_gain``, ``preamp_tau``, ``noise`` and the other comparator rows at every corner, ``preamp_gain_cold_high`` (slow transistors at 1.98 V), and ``preamp_gain`` in ``signoff/crossings.toml`` at sf_cold_low.
+   * - R7
+     - The latch's share of the noise row divided its balance-point noise by a fixed integration gain of 3.5. Derived from the latch input pair's gm/ID and threshold, the gain is 0.5 to 5 over the corners, and the row read 0.78 mV rms at fast_hot.
+     - moderate
+     - The noise bench derives the integration gain at each corner and prints it. The latch's input pair is 4 um wide and its cross-coupled devices doubled, which keeps the pair saturated at the clocked balance point at the low supply.
+     - ``noise`` bench at every corner, ``noise_fast_low`` and ``noise_slow_hot`` (supply and temperature crossings), and ``noise`` in ``signoff/crossings.toml``. The bench also prints the estimate that the model will use (``input_response_mv_rms``).
+   * - R8
+     - The three locked corners miss the crossings of the ranges. At fs, -40 C, 1.62 V the bootstrap's stress margin was -1.8 mV, at ss, 85 C, 1.62 V its Ron was 191 ohm against 200, and several comparator figures had little margin there.
+     - serious
+     - Every block bench was run at ten crossing corners (``make crossings``). The bootstrap divides each edge bump where it forms and has a larger boost capacitor and switch, and the comparator was resized as in R6 and R7. Cases that missed or nearly missed are kept as rows.
+     - ``bootstrap_ron_hot``, ``preamp_gain_cold_high``, ``noise_fast_low`` and ``noise_slow_hot`` in ``signoff/goldcrest.toml``, and ``signoff/crossings.toml`` at sf_cold_low, fs_cold_low and ss_rc_low_hot.
+   * - R9
+     - The history bench ran 78 transients at three corners and ten mismatch samples, about 70 CPU minutes of each CI run.
+     - moderate
+     - Mismatch samples run only the nominal case, and each transient is 380 ns with a 0.1 ns largest step.
+     - The CPU time of each bench is given in the README.
+   * - R10
+     - History and noise, the rows that show what enabling buys, were judged on the schematic with estimated wire loads.
+     - serious
+     - The comparator core is drawn by ``layout/comparator.py``, checked in its own configuration (``signoff/comparator.toml``: DRC in KLayout and Magic, LVS, and its decision time), and every bench that holds the comparator simulates its extracted netlist.
+     - ``signoff/comparator.toml`` with the planted layout fault ``crossed_latch_gates``. ``history``, ``noise`` and every whole-circuit row on the extracted core.
