@@ -62,11 +62,11 @@ CUT = 170             # licon and mcon
 CONTACT_GATE = 400    # contact centre to gate centre at least, so that stubs clear gate pads
 DIFF_END = 145        # diffusion beyond an end contact's centre
 SEGMENT_GAP = 400     # diffusion break inside a strip
-VT_GAP = 1200         # between lvt and standard-threshold strips
+VT_GAP = 600          # between lvt and standard-threshold diffusions
 BAND = 410            # tap band of rings and rungs
 ROW_LIFT = 450        # rung tap to diffusion
-PAD_CLEAR = 300       # gate pads to a tap band or to the first track
-RING_MARGIN = 700     # ring tap to the first diffusion
+PAD_CLEAR = 250       # gate pads to a tap band or to the first track
+RING_MARGIN = 450     # ring tap to the first diffusion
 TRACK = 280           # met2 track width
 TRACK_PITCH = 480
 TRUNK = 340           # met3 trunk width
@@ -558,13 +558,14 @@ def acyclic(below, nets):
     return all(net in state or visit(net) for net in nets)
 
 
-def assign(spans, below, nest=(), alone=()):
+def assign(spans, below, nest=(), alone=(), fixed=None):
     """Give each net a track, 0 the lowest: {net: track}, or None where none fits.
 
-    spans is {net: (x0, x1)}. The nets of nest take consecutive tracks in that order. The nets of alone keep the tracks
-    beside their own empty over their span. The rest take the lowest track that their
-    constraints, their spans and those rules allow, in an order that puts every net
-    after those that must lie under it.
+    spans is {net: (x0, x1)}. The nets of nest take consecutive tracks in that order, or
+    those of fixed the tracks it gives. The nets of alone keep the tracks beside their own
+    empty over their span. The rest take the lowest track that their constraints, their
+    spans and those rules allow, in an order that puts every net after those that must
+    lie under it.
     """
     nets = sorted(spans)
     if not acyclic(below, nets):
@@ -584,13 +585,16 @@ def assign(spans, below, nest=(), alone=()):
         order.append(net)
         placed_order.add(net)
 
-    for start in range(len(nets) + 1):
-        level = {net: start + k for k, net in enumerate(nest)}
+    for start in [None] if fixed else range(len(nets) + 1):
+        level = dict(fixed) if fixed else {net: start + k for k, net in enumerate(nest)}
+        preset = list(level)
+        if any(a in below.get(b, ()) and level[a] >= level[b] for a in preset for b in preset):
+            return None
         for net in order:
             if net in level:
                 continue
             low = max([level[other] + 1 for other in below.get(net, ()) if other in level] + [0])
-            high = min([level[other] for other in nest if net in below.get(other, ())] + [len(nets) * 3])
+            high = min([level[other] for other in preset if net in below.get(other, ())] + [len(nets) * 3])
             for k in range(low, high):
                 if any(level[other] == k and overlap(spans[net], spans[other]) for other in level):
                     continue
@@ -644,10 +648,10 @@ def equalize(spans, pairs):
     return spans
 
 
-def route(pins, spans, pairs=(), nest=(), alone=()):
+def route(pins, spans, pairs=(), nest=(), alone=(), fixed=None):
     """Tracks of one channel, or None: {net: track}."""
     spans = equalize(dict(spans), pairs)
-    return assign(spans, constraints(pins), nest, alone)
+    return assign(spans, constraints(pins), nest, alone, fixed)
 
 
 def search_latch(pins):
@@ -810,7 +814,19 @@ def main():
     assert best, "no sideways move lets the stubs of the preamplifier's channel keep clear"
     x_row["loads"] = start + best[1]
     channel_pins["a"] = wired(sides("loads", x_row["loads"])[0]) + lower
-    levels = {"a": best[2], "input": input_level, "latch": latch_level, "logic": logic_level}
+    a_level = best[2]
+
+    # the outputs as far apart as the tracks that the wells' gap leaves free allow
+    free = (BAND + 2 * WELL_OVER + WELL_GAP + BAND) // TRACK_PITCH
+    spans = net_spans(channel_pins["a"], extra("a"))
+    pairs = sorted(((a, b) for a in range(free + 1) for b in range(free + 1) if abs(a - b) >= 2),
+                   key=lambda pair: (-abs(pair[0] - pair[1]), max(pair)))
+    for low, high in pairs:
+        level = route(channel_pins["a"], spans, alone=ALONE, fixed={ALONE[0]: low, ALONE[1]: high})
+        if level and max(level.values()) <= free:
+            a_level = level
+            break
+    levels = {"a": a_level, "input": input_level, "latch": latch_level, "logic": logic_level}
     for name, level in levels.items():
         print(f"channel {name}:", " ".join(f"{net}:{k}" for net, k in sorted(level.items(), key=lambda item: item[1])))
     used = {name: max(level.values()) + 1 for name, level in levels.items()}
