@@ -1,7 +1,6 @@
 Preamplifier gain, output common mode and time constant
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../cells/preamp.sp
-.include ../cells/latch.sp
+.include ../cells/comparator.sp
 .include ../cells/bias.sp
 
 * supplies
@@ -12,9 +11,11 @@ VDDP vddp 0 {vdd}
 XBIAS ibiasc vdd 0 bias
 VIBIAS ibiasc ibias 0
 
-* enable held on through kit buffers
-XBEN vdd 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
-XBENB 0 0 0 vdd vdd enb sky130_fd_sc_hd__buf_2
+* TE held high and STROBE low through kit buffers
+* EN is TE + STROBE !VALID, so the preamplifier is on and the latch rests in reset
+* as its load. Only the ports and the labelled nets OUTP and OUTN are probed.
+XBTE vdd 0 0 vdd vdd te sky130_fd_sc_hd__buf_2
+XBST 0 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
 
 * differential input, -1 mV stepping to +1 mV at 300 ns, 1 kohm source
 VINP srcp 0 PWL(0 0.8995 300n 0.8995 300.2n 0.9005) AC 0.5
@@ -22,10 +23,10 @@ VINN srcn 0 PWL(0 0.9005 300n 0.9005 300.2n 0.8995) AC 0.5 180
 RINP srcp inp 1k
 RINN srcn inn 1k
 
-XDUT inp inn outp outn en enb ibias vddp 0 preamp
+XDUT inp inn te strobe ibias cmp vddp vdd 0 comparator
 
-* latch load in reset
-XLOAD outp outn 0 q qb valid vdd 0 latch
+* logic input as the decision's load
+XLOAD cmp 0 0 vdd vdd cmpbuf sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
@@ -34,15 +35,15 @@ set num_threads=1
 * The kit's res_xhigh_po can give a false operating point with its bodies near
 * 160 V, and ngspice's first direct Newton solve found one in some mismatch samples.
 option noopiter
-save v(outp) v(outn) i(VDDP) v(inp) i(VINP) i(VIBIAS)
+save v(xdut.outp) v(xdut.outn) i(VDDP) v(inp) i(VINP) i(VIBIAS)
 tran 0.02n 600n
 
 * measure before and after the step
-let vd = v(outp) - v(outn)
+let vd = v(xdut.outp) - v(xdut.outn)
 meas tran before find vd at=295n
 meas tran after find vd at=595n
-meas tran cm find v(outp) at=295n
-meas tran cmn find v(outn) at=295n
+meas tran cm find v(xdut.outp) at=295n
+meas tran cmn find v(xdut.outn) at=295n
 meas tran tail_a avg i(VDDP) from=200n to=295n
 meas tran ibias_a avg i(VIBIAS) from=200n to=295n
 let gain = (after - before)/2m
