@@ -66,6 +66,7 @@ let shifts = vector(3)
 let trips = vector(6)
 let failed = 0
 let variant = 0
+let slowest = 0
 
 * read the bias current and the mismatch flag
 op
@@ -125,9 +126,24 @@ foreach mode $modes
       meas tran valid2 find v(xdut.valid) at=375n > /dev/null
       meas tran supply find v(vdd) at=10n > /dev/null
 
+      * time each strobe's decision, from STROBE rising to VALID rising
+      let middle = supply/2
+      let strobe1 = -1
+      let strobe2 = -1
+      let rise1 = -1
+      let rise2 = -1
+      meas tran strobe1 when v(strobe)=$&middle rise=1 > /dev/null
+      meas tran strobe2 when v(strobe)=$&middle rise=2 > /dev/null
+      meas tran rise1 when v(xdut.valid)=$&middle rise=1 from=$&strobe1 > /dev/null
+      meas tran rise2 when v(xdut.valid)=$&middle rise=1 from=$&strobe2 > /dev/null
+      let delay1 = rise1 - strobe1
+      let delay2 = rise2 - strobe2
+      if (strobe1 < 0) or (strobe2 < 0) or (rise1 < 0) or (rise2 < 0) or (rise1 > strobe2)
+        let delay1 = -1
+      end
+
       * record the applied skew once
       if (variant = 2) and (step = 0)
-        let middle = supply/2
         meas tran tefall when v(te)=$&middle fall=1 > /dev/null
         meas tran strise when v(strobe)=$&middle rise=1 > /dev/null
         let applied = (strise - tefall)*1e9
@@ -138,12 +154,16 @@ foreach mode $modes
       set supplyval = "$&supply"
       set valid1val = "$&valid1"
       set valid2val = "$&valid2"
+      set delay1val = "$&delay1"
+      set delay2val = "$&delay2"
       destroy all
       let first = $firstval
       let second = $secondval
       let supply = $supplyval
       let valid1 = $valid1val
       let valid2 = $valid2val
+      let delay1 = $delay1val
+      let delay2 = $delay2val
 
       * check both decisions before using them
       if (supply < -0.5) or (first < -0.5) or (valid1 < -0.5) or (valid2 < -0.5)
@@ -156,6 +176,16 @@ foreach mode $modes
       if (valid1 lt 0.8*supply) or (valid2 lt 0.8*supply)
         echo "history: $mode pre=$pre step $&step VALID low after a strobe"
         let failed = failed + 1
+      end
+      if (delay1 le 0) or (delay2 le 0)
+        echo "history: $mode pre=$pre step $&step VALID did not rise after each strobe"
+        let failed = failed + 1
+      end
+      if delay1 > slowest
+        let slowest = delay1
+      end
+      if delay2 > slowest
+        let slowest = delay2
       end
       let firstbit = first gt supply/2
       let wanted = $pre gt 0
@@ -191,9 +221,11 @@ foreach mode $modes
 end
 
 * report, spoiling the figures if any run failed
+let strobe_to_valid = slowest*1e9
 if failed > 0
   echo "history: $&failed failed checks"
   let shifts = shifts + 1000
+  let strobe_to_valid = 1000
 end
 let shift = shifts[0]
 let shift_te = shifts[1]
@@ -204,6 +236,7 @@ echo "ibias_ua = $&ibias_ua"
 echo "trip_after_pos_mv = $&trip_pos"
 echo "trip_after_neg_mv = $&trip_neg"
 echo "shift_mv = $&shift"
+echo "strobe_to_valid_ns = $&strobe_to_valid"
 if sample < 0.5
   echo "shift_te_high_mv = $&shift_te"
   echo "shift_skew_mv = $&shift_skew"
