@@ -35,8 +35,9 @@ set num_threads=1
 * The kit's res_xhigh_po can give a false operating point with its bodies near
 * 160 V, and ngspice's first direct Newton solve found one in some mismatch samples.
 option noopiter
-save i(VDDP) v(xdut.en) v(te) i(VIBIAS)
+save i(VDDP) v(xdut.en) v(te) i(VIBIAS) v(strobe) v(xdut.valid) v(cmp)
 tran 0.1n 3.6u
+let failed = 0
 
 * find where the last enable ends
 meas tran supply find v(xdut.en) at=200n
@@ -51,14 +52,46 @@ meas tran late avg i(VDDP) from=$&late_from to=$&late_to
 meas tran early avg i(VDDP) from=$&enoff to=$&early_to
 meas tran on avg i(VDDP) from=150n to=200n
 meas tran ibias_a avg i(VIBIAS) from=10n to=90n
+
+* time each decision, from STROBE rising to VALID rising
+* Each must take the input's sign and raise VALID while STROBE is high.
+let slowest = 0
+let index = 1
+while index <= 3
+  let t_strobe = -1
+  let t_valid = -1
+  let level = -1
+  meas tran t_strobe when v(strobe)=$&threshold rise=$&index > /dev/null
+  meas tran t_valid when v(xdut.valid)=$&threshold rise=1 from=$&t_strobe > /dev/null
+  let t_read = t_strobe + 20n
+  meas tran level find v(cmp) at=$&t_read > /dev/null
+  let delay = t_valid - t_strobe
+  if (t_strobe < 0) or (delay le 0) or (delay gt 100n) or (level lt 1.6*threshold)
+    echo "preamp_off: strobe $&index undecided or wrong, VALID after $&delay s, CMP $&level V"
+    let failed = failed + 1
+  end
+  if delay > slowest
+    let slowest = delay
+  end
+  let index = index + 1
+end
 let ibias_ua = ibias_a*1e6
 let current = -late*1e9
 let recovery = -early*1e9
 let on_current = -on*1e6
+let strobe_to_valid = slowest*1e9
+
+* spoil the figures if a decision failed
+if failed > 0
+  let current = 1000
+  let strobe_to_valid = 1000
+end
 echo "te_hold_ns = $&hold"
 echo "on_current_ua = $&on_current"
 echo "recovery_na = $&recovery"
 echo "current_na = $&current"
+echo "strobe_to_valid_ns = $&strobe_to_valid"
+echo "failed_checks = $&failed"
 echo "ibias_ua = $&ibias_ua"
 .endc
 .end
