@@ -35,6 +35,7 @@ XDUT inp inn te strobe ibias cmp vddp vdd 0 comparator
 VLCM lcm 0 DC 0.9
 XLAT lcm lcm vdd lq lqb lvalid vdd 0 latch
 
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -55,6 +56,7 @@ echo "ibias_ua = $&ibias_ua"
 echo "out_cm_v = $&out_cm_v"
 set supplyval = "$&supply"
 set cmval = "$&out_cm_v"
+set ibiasval = "$&ibias_ua"
 
 * input pair of the schematic latch at that common mode
 alter VLCM dc = $cmval
@@ -76,9 +78,21 @@ wrdata preamp_noise.tsv inoise_spectrum onoise_spectrum
 
 * clock the latch, TE and STROBE high with equal inputs
 * The symmetric StrongARM then rests at its balance point, where .noise gives the
-* density during integration.
+* density during integration. Either way of solving can land in a decided state
+* instead: gmin stepping did on the schematic core at fast_hot, and source stepping
+* on the extracted core at slow_cold. Source stepping is tried when gmin stepping
+* fails, and the noise runs below repeat the solve that found the balance.
 alter VSTA dc = $supplyval
 op
+let imbalance = abs(v(xdut.xlat.outb) - v(xdut.xlat.outa))
+let level = v(xdut.xlat.outa)/$supplyval
+if (imbalance gt 0.01) or (level lt 0.1) or (level gt 0.9)
+  echo "noise: gmin stepping found a decided latch, trying source stepping"
+  option gminsteps=0
+  op
+end
+let balance_ibias_ua = i(VIBIAS)*1e6
+set balanceibiasval = "$&balance_ibias_ua"
 let balance_cm_v = (v(xdut.outp) + v(xdut.outn))/2
 let balance_outa_v = v(xdut.xlat.outa)
 let balance_offset_mv = (v(xdut.xlat.outb) - v(xdut.xlat.outa))*1e3
@@ -101,7 +115,7 @@ setplot previous
 wrdata latch_balance.tsv all
 
 * record the operating point for the post script
-echo "pair_gm_id pair_vth_v supply_v balance_cm_v balance_outa_v balance_offset_mv" > latch_noise.tsv
-echo "$gmidval $vthval $supplyval $balancecmval $outaval $offsetval" >> latch_noise.tsv
+echo "pair_gm_id pair_vth_v supply_v ibias_ua balance_ibias_ua balance_cm_v balance_outa_v balance_offset_mv" > latch_noise.tsv
+echo "$gmidval $vthval $supplyval $ibiasval $balanceibiasval $balancecmval $outaval $offsetval" >> latch_noise.tsv
 .endc
 .end

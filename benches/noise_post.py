@@ -25,6 +25,7 @@ RAILS = {"vdd", "vss", "0", "gnd"}
 GLOBAL_NETS = {"0", "gnd"}
 SUM_TOLERANCE = 0.01
 PREAMP_TOLERANCE = 0.05
+BIAS_TOLERANCE = 0.01
 
 
 def trapezoid(values, frequency):
@@ -318,10 +319,13 @@ def balance_shares(frequency, columns, assigned, preamp_gain):
 
 
 def read_operating_point(path):
-    table = measure.read_table(path, ["pair_gm_id", "pair_vth_v", "supply_v",
-                                      "balance_outa_v", "balance_offset_mv"])
+    table = measure.read_table(path, ["pair_gm_id", "pair_vth_v", "supply_v", "ibias_ua",
+                                      "balance_ibias_ua", "balance_outa_v", "balance_offset_mv"])
     point = {name: float(values[0]) for name, values in table.items()}
     supply = point["supply_v"]
+    if not (point["ibias_ua"] > 0 and abs(point["balance_ibias_ua"] / point["ibias_ua"] - 1) < BIAS_TOLERANCE):
+        raise measure.MeasurementError(
+            f"the bias moved from {point['ibias_ua']:.4g} uA to {point['balance_ibias_ua']:.4g} uA at the balance point")
     if not (0.1 * supply < point["balance_outa_v"] < 0.9 * supply) or abs(point["balance_offset_mv"]) > 10:
         raise measure.MeasurementError(
             f"the latch is not at its balance point (OUTA {point['balance_outa_v']:.3g} V, "

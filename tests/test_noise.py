@@ -256,8 +256,8 @@ def write_table(path, columns):
     path.write_text(" ".join(names) + "\n" + rows)
 
 
-POINT = {"pair_gm_id": 20.0, "pair_vth_v": 0.4, "supply_v": 1.8, "balance_cm_v": 1.15,
-         "balance_outa_v": 0.77, "balance_offset_mv": 0.0}
+POINT = {"pair_gm_id": 20.0, "pair_vth_v": 0.4, "supply_v": 1.8, "ibias_ua": 0.49, "balance_ibias_ua": 0.49,
+         "balance_cm_v": 1.15, "balance_outa_v": 0.77, "balance_offset_mv": 0.0}
 
 
 def write_run(folder, point=POINT, columns=None):
@@ -321,6 +321,7 @@ def test_post_fails_when_the_preamplifier_devices_disagree_with_its_own_run(tmp_
 
 
 @pytest.mark.parametrize("change", [{"balance_outa_v": 1.75}, {"balance_offset_mv": 40.0},
+                                    {"balance_offset_mv": -40.0}, {"balance_ibias_ua": 40.0},
                                     {"pair_vth_v": -0.4}, {"pair_gm_id": float("nan")}])
 def test_post_fails_off_the_balance_point_or_on_a_bad_pair(tmp_path, change):
     write_run(tmp_path, point=dict(POINT, **change))
