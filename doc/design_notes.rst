@@ -89,6 +89,21 @@ Decision slowed by the latch's wiring in the drawn core
 Second sample missed at slow_cold in the decision bench
    The first decision bench sampled each input through minimum transmission gates, which at slow_cold moved the top plates only from +1 mV to +0.9 mV in 70 ns, so the second decision took the wrong sign on the schematic too. The bench samples the common mode once and steps the bottom plates, as the DAC does.
 
+Preamplifier time constant of the first drawn core
+   The preamp bench now measures the preamplifier inside the extracted core, with TE held high and STROBE low. On the first drawing, with the device sizes that it still has, the time constant is 10.6 ns at tt, 12.2 ns at slow_cold and 9.1 ns at fast_hot against a limit of 8 ns, where the schematic core with the same sizes gives 4.5, 4.8 and 4.0 ns (``signoff sim signoff/goldcrest.toml preamp --corner tt,slow_cold,fast_hot``, extracted and ``--schematic``). The wire estimates had put 4 fF on each output. The extraction puts about 15 fF from each output to other nets, 5.6 fF of it to VDDP, and 5.6 fF between OUTP and OUTN, which counts twice for a differential signal. The input capacitance rose from 15.4 fF to 19.9 fF a side at tt. The row stays missed until the outputs carry less wiring.
+
+Latch offset from the drawn wiring, at the latch's input
+   On the first drawing the extracted core trips at +0.85 mV at tt, which the preamplifier's gain turns into 4.35 mV at OUTP - OUTN (6.37 mV at slow_cold and 1.70 mV at fast_hot). A 1 mV input at the latch, as the schematic bench applied it, would then be decided wrongly. The latch bench runs on the extracted core, finds the core's trip point by bisection, reads the preamplifier's gain from its first two steps, and puts OUTP - OUTN 1 mV above and 1 mV below its value at the trip point. It checks that half the difference of the two inputs is 1 mV within 10 %. The decision then takes 3.23 ns at tt, 5.48 ns at slow_cold and 2.36 ns at fast_hot, against 1.66, 2.43 and 1.39 ns on the schematic core with the same sizes.
+
+Latch noise read at the wrong node or referred the wrong way
+   The noise bench now takes the latch half of its estimate from the extracted core at its clocked balance point (TE and STROBE high, equal inputs) and reads each device's density from the run's netlist, because the extracted devices are renumbered. The outputs CMP and CMPB could not serve. There the SR latch also rests at its balance point, and its own devices read up to 74 mV rms at the input. The bench therefore reads the StrongARM outputs OUTA and OUTB. Referring the latch's devices to the comparator input at each frequency is wrong too, because above the preamplifier's pole the gain falls (0.17 at 500 MHz against 5.2 at tt), and each cross-coupled NMOS finger then read 2.4 mV rms. The post script refers them to OUTP - OUTN through the whole transfer divided by the preamplifier's gain at that frequency. On the schematic core this gives 1.62 mV rms at tt, as the earlier bench did with a separate latch.
+
+Balance point missed by the operating-point solver
+   With the latch clocked, gmin stepping left the schematic core's StrongARM decided (OUTA at 1.98 V) at fast_hot, and source stepping left the extracted core decided at slow_cold. Equal node sets on OUTA and OUTB did not help under signoff's settings. The bench solves by gmin stepping, tries source stepping when the outputs differ by more than 10 mV or lie outside 10 % to 90 % of the supply, and the post script fails a run whose operating point is not balanced or whose bias current has moved.
+
+Mismatch seed of the history test
+   The history test ran its mismatch case without a seed, so each bisection step drew new mismatch, and the shift came out 0.186 mV or 0.205 mV against 0.2 mV from one run to the next. The test now fixes the seed. The sample's switch mismatch moves both trip points by about 20 uV, so the test holds the trip points to 50 uV and the shift to two bisection steps.
+
 Bias
 ----
 
