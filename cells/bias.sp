@@ -50,9 +50,11 @@ RTC4 t4 VSS r={seg_rest}
 * 60 nA/um and L = 4 for matching and output resistance, gm/ID 13 at tt
 XMP1 pbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMP2 nbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* two repeats give 0.49 uA out of IBIAS at tt
+* three repeats give 0.73 uA out of IBIAS at tt; two (0.27 uA at slow_cold) left the
+* drawn preamplifier's time constant at 9.0 ns there against 8
 XMP3A IBIAS pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMP3B IBIAS pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMP3C IBIAS pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * start-up
 * The kick node is coupled to the supply ramp and held up only by the
