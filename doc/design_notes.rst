@@ -90,7 +90,13 @@ Second sample missed at slow_cold in the decision bench
    The first decision bench sampled each input through minimum transmission gates, which at slow_cold moved the top plates only from +1 mV to +0.9 mV in 70 ns, so the second decision took the wrong sign on the schematic too. The bench samples the common mode once and steps the bottom plates, as the DAC does.
 
 Preamplifier time constant of the first drawn core
-   The preamp bench now measures the preamplifier inside the extracted core, with TE held high and STROBE low. On the first drawing, with the device sizes that it still has, the time constant is 10.6 ns at tt, 12.2 ns at slow_cold and 9.1 ns at fast_hot against a limit of 8 ns, where the schematic core with the same sizes gives 4.5, 4.8 and 4.0 ns (``signoff sim signoff/goldcrest.toml preamp --corner tt,slow_cold,fast_hot``, extracted and ``--schematic``). The wire estimates had put 4 fF on each output. The extraction puts about 15 fF from each output to other nets, 5.6 fF of it to VDDP, and 5.6 fF between OUTP and OUTN, which counts twice for a differential signal. The input capacitance rose from 15.4 fF to 19.9 fF a side at tt. The row stays missed until the outputs carry less wiring.
+   The preamp bench now measures the preamplifier inside the extracted core, with TE held high and STROBE low. On the first drawing, with the device sizes that it still has, the time constant is 10.6 ns at tt, 12.2 ns at slow_cold and 9.1 ns at fast_hot against a limit of 8 ns, where the schematic core with the same sizes gives 4.5, 4.8 and 4.0 ns (``signoff sim signoff/goldcrest.toml preamp --corner tt,slow_cold,fast_hot``, extracted and ``--schematic``). The wire estimates had put 4 fF on each output. The extraction puts about 15 fF from each output to other nets, 5.6 fF of it to VDDP, and 5.6 fF between OUTP and OUTN, which counts twice for a differential signal. The input capacitance rose from 15.4 fF to 19.9 fF a side at tt. The second drawing, at the resized devices, keeps OUTP and OUTN on tracks as far apart as its channel allows, and its time constant at slow_cold came to 8.96 ns (``signoff sim signoff/goldcrest.toml preamp --corner slow_cold``, extracted), still over the limit. The extracted capacitance was not reduced further. The bias cell's output now has three mirror units, not two, so the bias current at slow_cold rises from 0.27 uA to 0.41 uA. In the same kind of run the time constant is 7.03 ns at slow_cold, 6.10 ns at tt and 5.17 ns at fast_hot. The gain rises to 7.03 at fast_hot against a maximum of 8, and the output common mode falls to 0.80 V at slow_cold against a minimum of 0.65 V. At fs, -40 C, 1.62 V the time constant is 7.58 ns (``signoff sim benches/crossings.toml preamp --corner fs_cold_low``), so only 5 % of margin is left there. The whole circuit's power at tt is 9.05 uW with the extracted core (power bench in the .ci/run of commit 49e5baf), against 7.47 uW in an earlier power run on the schematic core with two units.
+
+Drawing behind the resized devices on main
+   The comparator's resized devices and the first drawing landed together, but the drawing still had the old sizes, so the CI run of that main failed LVS in signoff/comparator.toml, and its planted fault could not show a pass turning to a fail. The redrawn core matches the schematic. The fault's patch was made again against the redrawn rows, because its old hunk no longer applied (``patch`` exited 1 in a ``signoff run signoff/comparator.toml``).
+
+Comparator noise at fast_hot and 1.62 V on the extracted core
+   The noise bench on the extracted core reads 0.640 mV rms at fast_hot with a 1.62 V supply against 0.6 (the .ci/run of commit 49e5baf). The preamplifier's share through the sinc window is only 0.09 mV rms. The latch's 2.0 mV rms balance noise is divided by an integration gain of 0.44 at that operating point (output common mode 1.02 V, latch pair at 23 uA), and then by the preamplifier's gain of 6.9, which gives 0.63 mV. At tt, slow_cold and fast_hot at their own supplies the row reads 0.150, 0.192 and 0.309 mV. This is the first of the three recorded attempts. Still to try: a higher preamplifier output common mode at the low supply, or a larger latch input pair. The row is listed in signoff/pending as unmet.
 
 Latch offset from the drawn wiring, at the latch's input
    On the first drawing the extracted core trips at +0.85 mV at tt, which the preamplifier's gain turns into 4.35 mV at OUTP - OUTN (6.37 mV at slow_cold and 1.70 mV at fast_hot). A 1 mV input at the latch, as the schematic bench applied it, would then be decided wrongly. The latch bench runs on the extracted core, finds the core's trip point by bisection, reads the preamplifier's gain from its first two steps, and puts OUTP - OUTN 1 mV above and 1 mV below its value at the trip point. It checks that half the difference of the two inputs is 1 mV within 10 %. The decision then takes 3.23 ns at tt, 5.48 ns at slow_cold and 2.36 ns at fast_hot, against 1.66, 2.43 and 1.39 ns on the schematic core with the same sizes.
