@@ -143,6 +143,7 @@ let below_mv = (belowp - belown)*1e3
 echo "decision_ns = $&decision"
 echo "decision_above_ns = $&positive"
 echo "decision_below_ns = $&negative"
+echo "strobe_to_valid_ns = $&decision"
 echo "trip_mv = $&trip_mv"
 echo "input_above_mv = $&above_mv"
 echo "input_below_mv = $&below_mv"
