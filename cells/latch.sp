@@ -7,8 +7,11 @@ XMCP CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58
 XMCN CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 as=0.19 ad=0.19 ps=1.86 pd=1.86
 
 * tail, on while CLK is high
-* standard Vt for low leakage in reset, wide enough to drop under 0.1 V
-XMT TAIL CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* Standard Vt for low leakage in reset. 1.25 um, not 2, so that the input pair runs
+* at a lower current density: at fast_hot and 1.62 V its gm/ID and the integration
+* gain rise from 0.44 to 0.53, which brings the noise from 0.61 to 0.48 mV rms on
+* the schematic core, for 2.72 ns of decision at slow_cold instead of 2.36.
+XMT TAIL CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 as=0.36 ad=0.36 ps=3.08 pd=3.08
 
 * input pair
 * pfet_01v8_lvt so that the gates work from 0.75 V to 1.55 V of common mode.

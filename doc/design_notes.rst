@@ -96,7 +96,9 @@ Drawing behind the resized devices on main
    The comparator's resized devices and the first drawing landed together, but the drawing still had the old sizes, so the CI run of that main failed LVS in signoff/comparator.toml, and its planted fault could not show a pass turning to a fail. The redrawn core matches the schematic. The fault's patch was made again against the redrawn rows, because its old hunk no longer applied (``patch`` exited 1 in a ``signoff run signoff/comparator.toml``).
 
 Comparator noise at fast_hot and 1.62 V on the extracted core
-   The noise bench on the extracted core reads 0.640 mV rms at fast_hot with a 1.62 V supply against 0.6 (the .ci/run of commit 49e5baf). The preamplifier's share through the sinc window is only 0.09 mV rms. The latch's 2.0 mV rms balance noise is divided by an integration gain of 0.44 at that operating point (output common mode 1.02 V, latch pair at 23 uA), and then by the preamplifier's gain of 6.9, which gives 0.63 mV. At tt, slow_cold and fast_hot at their own supplies the row reads 0.150, 0.192 and 0.309 mV. This is the first of the three recorded attempts. Still to try: a higher preamplifier output common mode at the low supply, or a larger latch input pair. The row is listed in signoff/pending as unmet.
+   The noise bench on the extracted core reads 0.640 mV rms at fast_hot with a 1.62 V supply against 0.6 (the .ci/run of commit 49e5baf). The preamplifier's share through the sinc window is only 0.09 mV rms. The latch's 2.0 mV rms balance noise is divided by an integration gain of 0.44 at that operating point (output common mode 1.02 V, latch pair at 23 uA), and then by the preamplifier's gain of 6.9, which gives 0.63 mV. At tt, slow_cold and fast_hot at their own supplies the row reads 0.150, 0.192 and 0.309 mV. This was the first of the three recorded attempts.
+
+   Cause: at 1.62 V the latch's input pair runs at 23 uA with its gates at 1.02 V, deep in strong inversion (gm/ID 4.1). The balance noise doubles from its value at 1.98 V (1.1 mV rms), and the small integration gain divides it by little. Second attempt, the fix: the latch tail was narrowed from 2 um to 1.25 um, so that the pair runs at 19.8 uA at a lower current density. On the schematic core at fast_hot and 1.62 V, tails of 2, 1.5, 1.25 and 1 um gave 0.613, 0.529, 0.476 and 0.413 mV rms, and a 6 um input pair with the 2 um tail gave 0.503 mV, at the cost of more load on the preamplifier, whose time constant keeps only 5 % margin at fs_cold_low. The latch's decision at slow_cold grew from 2.36 ns to 2.72 ns (1.25 um) and 2.96 ns (1 um) on the schematic core, so 1.25 um keeps margin on both rows. On the extracted core (signoff sim of noise at fast_hot and of latch at slow_cold in the worktree, after make layout and a SIGNOFF PASS of the comparator configuration) the row reads 0.503 mV rms with an integration gain of 0.53, and the latch decision takes 4.11 ns at slow_cold against 5.
 
 Latch offset from the drawn wiring, at the latch's input
    On the first drawing the extracted core trips at +0.85 mV at tt, which the preamplifier's gain turns into 4.35 mV at OUTP - OUTN (6.37 mV at slow_cold and 1.70 mV at fast_hot). A 1 mV input at the latch, as the schematic bench applied it, would then be decided wrongly. The latch bench runs on the extracted core, finds the core's trip point by bisection, reads the preamplifier's gain from its first two steps, and puts OUTP - OUTN 1 mV above and 1 mV below its value at the trip point. It checks that half the difference of the two inputs is 1 mV within 10 %. The decision then takes 3.23 ns at tt, 5.48 ns at slow_cold and 2.36 ns at fast_hot, against 1.66, 2.43 and 1.39 ns on the schematic core with the same sizes.
