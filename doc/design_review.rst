@@ -90,7 +90,7 @@ The plan of goldcrest-sar was read before any design work by reviewers who had n
    * - R7
      - The latch's share of the noise row divided its balance-point noise by a fixed integration gain of 3.5. Derived from the latch input pair's gm/ID and threshold, the gain is 0.5 to 5 over the corners, and the row read 0.78 mV rms at fast_hot.
      - moderate
-     - The noise bench derives the integration gain at each corner and prints it. The latch's input pair is 4 um wide and its cross-coupled devices doubled, which keeps the pair saturated at the clocked balance point at the low supply.
+     - The noise bench derives the integration gain at each corner and prints it. The latch's input pair is 4 um wide and its cross-coupled devices doubled, which keeps the pair saturated at the clocked balance point at the low supply. On the drawn core the row still read 0.640 mV rms at fast_hot and 1.62 V, so the latch tail was narrowed to 1.25 um to lower the pair's current density.
      - ``noise`` bench at every corner, ``noise_fast_low`` and ``noise_slow_hot`` (supply and temperature crossings), and ``noise`` in ``signoff/crossings.toml``. The bench also prints the estimate that the model will use (``input_response_mv_rms``).
    * - R8
      - The three locked corners miss the crossings of the ranges. At fs, -40 C, 1.62 V the bootstrap's stress margin was -1.8 mV, at ss, 85 C, 1.62 V its Ron was 191 ohm against 200, and several comparator figures had little margin there.
