@@ -112,6 +112,59 @@ Balance point missed by the operating-point solver
 Mismatch seed of the history test
    The history test ran its mismatch case without a seed, so each bisection step drew new mismatch, and the shift came out 0.186 mV or 0.205 mV against 0.2 mV from one run to the next. The test now fixes the seed. The sample's switch mismatch moves both trip points by about 20 uV, so the test holds the trip points to 50 uV and the shift to two bisection steps.
 
+Crossing corners and far-corner mismatch on the final core
+   After the latch tail was narrowed, every block bench was run once at the ten crossing corners (``make crossings``, extracted core, commit 8c37c05) and the levels and history mismatch samples at slow_cold and fast_hot (``make mismatch``, 5 and 10 samples at each). Every run passed its own checks, and every figure in the logs was within the limit of its row in signoff/goldcrest.toml. The figures with the least margin were these:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - limit
+        - worst
+        - where
+      * - preamplifier time constant
+        - 8 ns
+        - 7.58 ns, and 7.25 ns at ff_rc_high_cold
+        - fs_cold_low
+      * - comparator noise
+        - 0.6 mV rms
+        - 0.503 mV rms
+        - ff_hot_low
+      * - latch decision at 1 mV
+        - 5 ns
+        - 3.78 ns
+        - ss_rc_low_cold
+      * - slowest STROBE-to-VALID time of the levels run
+        - 5 ns
+        - 4.27 ns, and 4.56 ns in sample 5
+        - slow_cold
+      * - preamplifier gain
+        - 4 to 8
+        - 4.87 and 6.94
+        - sf_cold_low and ff_hot_low
+      * - eight DC levels after the fit
+        - 1.5 LSB
+        - 0.857 LSB in every sample
+        - slow_cold and fast_hot
+      * - history shift
+        - 0.5 mV
+        - 0.0049 mV, one bisection step
+        - every corner and sample
+      * - bootstrap Ron and stress margin
+        - 200 ohm and 0 V
+        - 172 ohm and 45.8 mV
+        - ss_hot_low and ss_cold_high
+      * - largest DAC half settling to 0.25 LSB
+        - 20 ns
+        - 9.07 ns
+        - ss_cold_high
+      * - DAC reach
+        - at least 0.965 V
+        - 0.9745 V
+        - ss_rc_low_hot
+
+   The narrower tail costs decision time, so the levels run's slowest decision at slow_cold rose from 3.56 ns to 4.27 ns, and one mismatch sample there keeps 9 % of margin. The history bench's own slowest decisions reach 4.96 ns at slow_cold and 5.04 ns in one sample there, because its bisection drives the latch with inputs of a few microvolts. That figure is printed and has no row. The history trip points lie between -9.9 mV and +6.1 mV over the samples, well inside the bisection's range of -19.7 mV to +20.3 mV.
+
 Bias
 ----
 
