@@ -22,33 +22,33 @@ The input is sampled on the DAC top plates. Bit 9 is decided on the sampled inpu
 
 ## Results
 
-The figures below come from one run of `.ci/run` on commit 49e5baf in a fresh clone with an empty HOME (`make test`, then `signoff run` of signoff/comparator.toml, signoff/crossings.toml and signoff/goldcrest.toml), which took 20 min 23 s on 8 cores and 110 CPU minutes. The goldcrest configuration's spec check alone took 774 s. The comparator core (preamplifier, latch, enable gate and TE-stretch capacitor) is drawn by `make layout` and simulated from its extracted netlist with coupling capacitances (parasitics "c"). Every other block is the schematic with junction areas and estimated wire loads, on the kit's device models. The Python model is not built yet, so no figure comes from it. That run ended SIGNOFF FAIL on one row, the noise at fast_hot with a 1.62 V supply, which is now listed in signoff/pending as unmet.
+The figures below come from one run of `.ci/run` on commit 0aeee28 in a fresh clone with an empty HOME (`make test`, then `signoff run` of signoff/comparator.toml, signoff/crossings.toml and signoff/goldcrest.toml), which took 20 min 2 s on 8 cores and 104 CPU minutes. The goldcrest configuration's spec check alone took 712 s. The comparator core (preamplifier, latch, enable gate and TE-stretch capacitor) is drawn by `make layout` and simulated from its extracted netlist with coupling capacitances (parasitics "c"). Every other block is the schematic with junction areas and estimated wire loads, on the kit's device models. signoff labels these rows "schematic" because the top level is a schematic netlist, while each run's netlist holds the extracted core. The Python model is not built yet, so no figure comes from it. The run ended SIGNOFF OPEN, and every row that failed is one of the model, logic bench and flow rows in signoff/pending, whose benches are not built yet.
 
 | figure | limit | source | tt | slow_cold | fast_hot | mismatch at tt |
 |---|---|---|---|---|---|---|
-| sine: worst code error against a sine fit (LSB) | 1.5 at tt | extracted core | 0.535 | | | |
-| power: total (uW) | 20 (stretch 12) at tt | extracted core | 9.05 | | | |
+| sine: worst code error against a sine fit (LSB) | 1.5 at tt | extracted core | 0.520 | | | |
+| power: total (uW) | 20 (stretch 12) at tt | extracted core | 9.04 | | | |
 | power: logic and its buffers (uW) | | extracted core | 3.85 | | | |
-| power: bias, preamplifier, rest of the comparator, switches (uW) | | extracted core | 2.19, 1.19, 1.21, 0.27 | | | |
+| power: bias, preamplifier, rest of the comparator, switches, reference (uW) | | extracted core | 2.19, 1.19, 1.21, 0.27, 0.27 | | | |
 | eight DC levels after an end-point fit (LSB) | 1.5 | extracted core | 0.429 | 0.857 | 0.571 | 0.857 worst of 5 |
 | ±1.05 V give 0 and 1023 (codes off) | 0 | extracted core | 0 | 0 | 0 | |
 | first DONE after power-up against the same level later (LSB) | 1 | extracted core | 0 | 0 | 0 | |
-| slowest STROBE-to-VALID time, sine, levels and power runs (ns) | 5 | extracted core | 2.56, 2.27, 2.24 | 3.56 (levels) | 1.87 (levels) | 2.80 worst of 5 |
+| slowest STROBE-to-VALID time, sine, levels and power runs (ns) | 5 | extracted core | 2.80, 2.55, 2.63 | 4.27 (levels) | 2.21 (levels) | 2.83 worst of 5 |
 | history shift, ±100 mV preceding trial (mV) | 0.5 | extracted core | 0.000 | 0.000 | 0.005 | 0.005 worst of 10 |
-| history shift, TE falling 0.5 ns before STROBE (mV) | 0.5 | extracted core | 0.000 | 0.000 | 0.005 | |
-| slowest STROBE-to-VALID time of the history bench (ns) | printed | extracted core | 2.91 | 4.66 | 2.29 | |
-| comparator input noise, sinc window of te (mV rms) | 0.6 | extracted core | 0.150 | 0.192 | 0.309 | |
-| comparator noise, preamplifier through its own response with the latch term (mV rms) | printed | extracted core | 0.297 | 0.316 | 0.407 | |
-| latch integration gain | printed | extracted core | 2.00 | 4.19 | 0.51 | |
-| comparator noise at fast_hot, 1.62 V and at slow_cold, 85 C (mV rms) | 0.6 | extracted core | | 0.349 (85 C) | 0.640 (1.62 V), unmet | |
-| preamplifier off current at 85 C (nA) | 10 | extracted core | 0.59 | 0.67 | 0.25 | |
+| history shift, TE falling 0.5 ns before STROBE (mV) | 0.5 | extracted core | 0.000 | 0.000 | 0.000 | |
+| slowest STROBE-to-VALID time of the history bench (ns) | printed | extracted core | 3.24 | 4.96 | 2.71 | |
+| comparator input noise, sinc window of te (mV rms) | 0.6 | extracted core | 0.139 | 0.180 | 0.263 | |
+| comparator noise, preamplifier through its own response with the latch term (mV rms) | printed | extracted core | 0.292 | 0.308 | 0.373 | |
+| latch integration gain | printed | extracted core | 2.28 | 4.68 | 0.61 | |
+| comparator noise at fast_hot, 1.62 V and at slow_cold, 85 C (mV rms) | 0.6 | extracted core | | 0.295 (85 C) | 0.503 (1.62 V) | |
+| preamplifier off current at 85 C (nA) | 10 | extracted core | 0.59 | 0.67 | 0.23 | |
 | bias start-up, 90 % of the live current (us) | 5 | extracted core as load | 0.470 | 0.565 | 0.400 | 0.479 worst of 5 |
 | bias current (uA) | printed | schematic bias | 0.733 | 0.407 | 1.204 | |
 | bias loop gain | below 1 | extracted core as load | 0.318 | 0.328 | 0.312 | |
 | preamplifier gain | 4 to 8 | extracted core | 6.08 | 4.91 (5.01 at 1.98 V) | 7.03 | |
 | preamplifier output common mode (V) | at least 0.65 | extracted core | 1.106 | 0.799 | 1.376 | |
 | preamplifier time constant (ns) | 8 | extracted core | 6.10 | 7.03 | 5.17 | |
-| latch decision, 1 mV about the core's own trip point (ns) | 5 | extracted core | 2.37 | 3.57 | 1.90 | |
+| latch decision, 1 mV about the core's own trip point (ns) | 5 | extracted core | 2.70 | 4.11 | 2.14 | |
 | DAC reach (V) | at least 0.965 | extracted core as load | 0.981 | 0.983 | 0.977 | |
 | LSB-array weight error (%) | ±0.5 | extracted core as load | -0.006 | +0.007 | -0.142 | |
 | largest half settling to 0.25 LSB (ns) | 20 | extracted core as load | 3.76 | 7.30 | 2.47 | |
@@ -56,9 +56,9 @@ The figures below come from one run of `.ci/run` on commit 49e5baf in a fresh cl
 | bootstrap stress margin below VDD + 0.1 V (V) | at least 0 | extracted core as load | 0.049 | 0.052 | 0.047 | |
 | bootstrap hold feedthrough (LSB) | 0.1 | extracted core as load | 0.0042 | 0.0041 | 0.0051 | |
 
-In that run each ngspice run used one core. The time from writing each run's deck to its log's last line, summed over corners and samples, was 41.6 min for levels (8 runs), 26.2 min for history (13), 11.6 min for power (1), 7.3 min for sine (1), 3.9 min for latch (3), and under 2 min for each other bench, about 97 min in all. The levels bench, which now resolves every decision with bounded steps after each strobe, costs most. The whole run stays within a minute of the 20 min 38 s of the last run on the schematic core.
+In that run each ngspice run used one core. The time from writing each run's deck to its log's last line, summed over corners and samples, was 35.2 min for levels (8 runs), 26.5 min for history (13), 10.8 min for power (1), 5.9 min for sine (1), 4.0 min for latch (3), and under 2 min for each other bench, about 89 min in all. The levels bench, which resolves every decision with bounded steps after each strobe, costs most.
 
-The drawn core (signoff/comparator.toml, same run) has zero DRC errors in KLayout and Magic, matches its schematic in LVS, decides its two core_decision inputs within 5 ns, and its planted crossed-gate fault fails LVS. The block benches at the crossing corners in signoff/crossings.toml (sf and fs at -40 C and 1.62 V, slow with low passives at 85 C and 1.62 V) all passed in that run. The preamplifier's time constant at fs, -40 C, 1.62 V was 7.58 ns against 8 in a separate `signoff sim benches/crossings.toml preamp --corner fs_cold_low` run, so it keeps only 5 % margin there.
+The drawn core (signoff/comparator.toml, same run) has zero DRC errors in KLayout and Magic, matches its schematic in LVS, decides its two core_decision inputs within 5 ns, and its planted crossed-gate fault fails LVS. The block benches at the crossing corners in signoff/crossings.toml (sf and fs at -40 C and 1.62 V, slow with low passives at 85 C and 1.62 V) all passed in that run. `make crossings` and `make mismatch` were run once on commit 8c37c05, which has the same circuits, and every figure was within its row's limit. The least margins there were the preamplifier's time constant at fs, -40 C, 1.62 V (7.58 ns against 8) and the levels run's slowest decision in one slow_cold mismatch sample (4.56 ns against 5). doc/design_notes.rst lists those runs.
 
 The history shift stays at the bisection's resolution (4.9 uV), even with TE held high. With a preamplifier time constant of 5 to 7 ns, the 104 ns window is 15 to 20 time constants, so the memory of an always-on preamplifier has decayed too. In this design, enabling mainly buys zero static current.
 
