@@ -75,7 +75,7 @@ Preamplifier gain at the cold corners on the bias cell
    With the preamplifier fed from the bias cell and the resistors' temperature coefficient restored, the bias gives 0.272 uA at slow_cold and 0.316 uA at sf_cold_low, and the tail about 1.1 uA. The gain fell to 4.24 at slow_cold and 4.20 at sf_cold_low, against a minimum of 4. Widening the two cross-coupled load units from 0.42 um to 0.48 um gave 4.86 and 4.78, but the time constant at fs_cold_low rose to 6.88 ns, and to 7.29 ns once the latch input pair below was widened, against 7.2 ns for a 10 % margin. At 0.46 um the gain is 4.64 at slow_cold and 4.58 at sf_cold_low, and the time constant is 7.06 ns at fs_cold_low. The tail current was not raised, because the preamplifier's 0.8 uW budget at tt leaves room for about 8 % more.
 
 Latch noise with a derived integration gain
-   The noise bench divided the latch's regeneration noise by a fixed integration gain of 3.5. Derived from the latch input pair's gm/ID and threshold at its clocked balance point, the gain is 1.72 at tt, 3.89 at slow_cold and 0.28 at fast_hot, where the pair's threshold is 62 mV. The noise row then read 0.78 mV rms at fast_hot. A 0.5 um input pair length gave 0.30 mV rms but a decision time of 4.40 ns at slow_cold. A 0.3 um tail length gave 0.66 mV rms. A 4 um input pair gave 0.37 mV rms at fast_hot, but 0.98 mV rms at ff_hot_low and 0.71 mV rms at ss_rc_low_hot. At a 1.62 V supply with 0.9 V inputs, the cross-coupled devices left the input pair in triode at the balance point (0.08 V across it), so its gain was small and the NMOS pair's noise large. Doubling the cross-coupled devices (PMOS 2 um, NMOS 4 um) keeps the pair saturated. The row now reads at most 0.46 mV rms over the locked and crossing corners.
+   The noise bench divided the latch's regeneration noise by a fixed integration gain of 3.5. Derived from the latch input pair's gm/ID and threshold at its clocked balance point, the gain is 1.72 at tt, 3.89 at slow_cold and 0.28 at fast_hot, where the pair's threshold is 62 mV. The noise row then read 0.78 mV rms at fast_hot. A 0.5 um input pair length gave 0.30 mV rms but a decision time of 4.40 ns at slow_cold. A 0.3 um tail length gave 0.66 mV rms. A 4 um input pair gave 0.37 mV rms at fast_hot, but 0.98 mV rms at ff_hot_low and 0.71 mV rms at ss_rc_low_hot. At a 1.62 V supply with 0.9 V inputs, the cross-coupled devices left the input pair in triode at the balance point (0.08 V across it), so its gain was small and the NMOS pair's noise large. Doubling the cross-coupled devices (PMOS 2 um, NMOS 4 um) keeps the pair saturated. The row then read at most 0.46 mV rms over the locked and crossing corners on the schematic core. The drawn core read 0.640 mV rms at fast_hot and 1.62 V, as the next notes give.
 
 Breakpoints that spoil the latch decision
    The history bench first bounded the time step after each strobe with unconnected pulse sources, as for the whole-circuit benches. ngspice restarts its integration at first order after every breakpoint, which damps the latch's regeneration, so a train of breakpoints every 50 ps or 100 ps gave decisions of the wrong sign for inputs of a few uV. A 0.3 ns largest step moved the trip point too. The bench holds the step at 0.1 ns, which gives the same decisions as 0.05 ns near the trip point at tt.
@@ -98,7 +98,7 @@ Drawing behind the resized devices on main
 Comparator noise at fast_hot and 1.62 V on the extracted core
    The noise bench on the extracted core reads 0.640 mV rms at fast_hot with a 1.62 V supply against 0.6 (the .ci/run of commit 49e5baf). The preamplifier's share through the sinc window is only 0.09 mV rms. The latch's 2.0 mV rms balance noise is divided by an integration gain of 0.44 at that operating point (output common mode 1.02 V, latch pair at 23 uA), and then by the preamplifier's gain of 6.9, which gives 0.63 mV. At tt, slow_cold and fast_hot at their own supplies the row reads 0.150, 0.192 and 0.309 mV. This was the first of the three recorded attempts.
 
-   Cause: at 1.62 V the latch's input pair runs at 23 uA with its gates at 1.02 V, deep in strong inversion (gm/ID 4.1). The balance noise doubles from its value at 1.98 V (1.1 mV rms), and the small integration gain divides it by little. Second attempt, the fix: the latch tail was narrowed from 2 um to 1.25 um, so that the pair runs at 19.8 uA at a lower current density. On the schematic core at fast_hot and 1.62 V, tails of 2, 1.5, 1.25 and 1 um gave 0.613, 0.529, 0.476 and 0.413 mV rms, and a 6 um input pair with the 2 um tail gave 0.503 mV, at the cost of more load on the preamplifier, whose time constant keeps only 5 % margin at fs_cold_low. The latch's decision at slow_cold grew from 2.36 ns to 2.72 ns (1.25 um) and 2.96 ns (1 um) on the schematic core, so 1.25 um keeps margin on both rows. On the extracted core (signoff sim of noise at fast_hot and of latch at slow_cold in the worktree, after make layout and a SIGNOFF PASS of the comparator configuration) the row reads 0.503 mV rms with an integration gain of 0.53, and the latch decision takes 4.11 ns at slow_cold against 5.
+   Cause: at 1.62 V the latch's input pair runs at 23 uA with its gates at 1.02 V, deep in strong inversion (gm/ID 4.1). The balance noise doubles from its value at 1.98 V (1.1 mV rms in the same run), and the small integration gain divides it by little. Second attempt, the fix: the latch tail was narrowed from 2 um to 1.25 um, so that the pair runs at 19.8 uA at a lower current density. On the schematic core (``signoff sim`` of noise at fast_hot and of latch at slow_cold, with the core's layout key taken out of a copy of signoff/goldcrest.toml), at fast_hot and 1.62 V, tails of 2, 1.5, 1.25 and 1 um gave 0.613, 0.529, 0.476 and 0.413 mV rms, and a 6 um input pair with the 2 um tail gave 0.503 mV, at the cost of more load on the preamplifier, whose time constant keeps only 5 % margin at fs_cold_low. The latch's decision at slow_cold grew from 2.36 ns to 2.72 ns (1.25 um) and 2.96 ns (1 um) on the schematic core, so 1.25 um keeps margin on both rows. On the extracted core of commit 8c37c05 (``signoff sim`` of noise at fast_hot and of latch at slow_cold, after ``make layout`` and a SIGNOFF PASS of signoff/comparator.toml) the row reads 0.503 mV rms with an integration gain of 0.53, and the latch decision takes 4.11 ns at slow_cold against 5.
 
 Latch offset from the drawn wiring, at the latch's input
    On the first drawing the extracted core trips at +0.85 mV at tt, which the preamplifier's gain turns into 4.35 mV at OUTP - OUTN (6.37 mV at slow_cold and 1.70 mV at fast_hot). A 1 mV input at the latch, as the schematic bench applied it, would then be decided wrongly. The latch bench runs on the extracted core, finds the core's trip point by bisection, reads the preamplifier's gain from its first two steps, and puts OUTP - OUTN 1 mV above and 1 mV below its value at the trip point. It checks that half the difference of the two inputs is 1 mV within 10 %. The decision then takes 3.23 ns at tt, 5.48 ns at slow_cold and 2.36 ns at fast_hot, against 1.66, 2.43 and 1.39 ns on the schematic core with the same sizes.
@@ -144,7 +144,7 @@ Crossing corners and far-corner mismatch on the final core
         - sf_cold_low and ff_hot_low
       * - eight DC levels after the fit
         - 1.5 LSB
-        - 0.857 LSB in every sample
+        - 0.857 LSB, the worst of the nominal runs and the samples
         - slow_cold and fast_hot
       * - history shift
         - 0.5 mV

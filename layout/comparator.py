@@ -26,7 +26,7 @@ DEVICES = {
     # latch, cells/latch.sp
     "clock_p": ("pfet_01v8", 1.0, 0.15, 1, 1),          # XMCP
     "clock_n": ("nfet_01v8", 0.64, 0.15, 1, 1),         # XMCN
-    "latch_tail": ("pfet_01v8", 1.25, 0.15, 1, 1),       # XMT
+    "latch_tail": ("pfet_01v8", 1.25, 0.15, 1, 1),      # XMT
     "latch_pair": ("pfet_01v8_lvt", 4.0, 0.35, 1, 2),   # XM1, XM2
     "regen_p": ("pfet_01v8_lvt", 2.0, 0.35, 1, 2),      # XM3, XM4
     "regen_n": ("nfet_01v8", 4.0, 0.5, 1, 2),           # XM5, XM6
