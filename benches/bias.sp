@@ -2,14 +2,15 @@
 .include ../cells/comparator.sp
 
 vdd vdd 0 {vdd}
-xbias ibias vdd 0 bias
+xbias ibias vdd vdd 0 bias
 
 * comparator core as the mirror input
-* The core takes IBIAS in its preamplifier's bias diode. TE and STROBE are
-* held low, so the preamplifier is off, with its inputs at the 0.9 V common mode.
+* The bias cell's output and the core's bias diode conduct only while TE is high,
+* so TE is held high at both and the output runs as it does in each window. STROBE
+* is low, and the preamplifier's inputs sit at the 0.9 V common mode.
 vsense ibias load 0
 vcommon common 0 0.9
-XLOAD common common 0 0 load loadcmp vdd vdd 0 comparator
+XLOAD common common vdd 0 load loadcmp vdd vdd 0 comparator
 
 * injections at the two diode nodes
 * The loop stays closed. Each injection gives the transfer from one diode

@@ -32,7 +32,7 @@ XDUTN INN OUTN SAMPLE SWITCHVDD 0 bootstrap
 XCLOAD OUT 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCLOADN OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * comparator core, off as while tracking, fed by the bias cell
-XLOADBIAS LOADIBIAS VDD 0 bias
+XLOADBIAS LOADIBIAS 0 VDD 0 bias
 XLOADCMP OUT OUTN 0 0 LOADIBIAS LOADCMP VDD VDD 0 comparator
 
 * SAMPLE load of the two cdac reset inverters and the top level's wire estimate

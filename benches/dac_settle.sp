@@ -35,7 +35,7 @@ XDACN TOPN SAMPLE VDD VDD VDD VDD VDD VDD VDD VDD VDD NL8 0 0 0 0 0 0 0 0 VREF 0
 
 * top-plate loads
 * comparator core, its preamplifier on as during each te, fed by the bias cell
-XLOADBIAS LOADIBIAS VDD 0 bias
+XLOADBIAS LOADIBIAS VDD VDD 0 bias
 XLOADCMP TOPP TOPN VDD 0 LOADIBIAS LOADCMP VDD VDD 0 comparator
 * routing from the array to the switch and comparator
 CWTOPP TOPP 0 5f

@@ -11,7 +11,7 @@ VDD vdd 0 {vdd}
 VDDP vddp 0 {vdd}
 
 * bias cell, with a sense source on its output
-XBIAS ibiasc vdd 0 bias
+XBIAS ibiasc te vdd 0 bias
 VIBIAS ibiasc ibias 0
 
 * mismatch flag, 1 in a mismatch sample
@@ -21,7 +21,10 @@ VMC mcflag 0 {MC_MM_SWITCH}
 * TE covers the low half before each strobe and can fall early by skew, or stay high.
 * The buffers fall faster than they rise, so 0.65 ns at the sources gives at least
 * 0.5 ns at the comparator pins, printed as skew_applied_ns.
-VTE tea 0 PULSE({tehigh*vdd} {vdd} {start} 0.1n 0.1n {half - 0.1n - skew} {2*half})
+* TE high at the start stands for the previous window, which left IBIAS holding
+* the tail gate; the operating point then has the bias diode closed.
+VTEPRE tea tep PWL(0 {(1 - tehigh)*vdd} 20n {(1 - tehigh)*vdd} 20.1n 0)
+VTE tep 0 PULSE({tehigh*vdd} {vdd} {start} 0.1n 0.1n {half - 0.1n - skew} {2*half})
 VST sta 0 PULSE(0 {vdd} {start + half - 0.05n} 0.1n 0.1n {half - 0.1n} {2*half})
 XBTE tea 0 0 vdd vdd te sky130_fd_sc_hd__buf_2
 XBST sta 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
@@ -144,7 +147,7 @@ foreach mode $modes
 
       * record the applied skew once
       if (variant = 2) and (step = 0)
-        meas tran tefall when v(te)=$&middle fall=1 > /dev/null
+        meas tran tefall when v(te)=$&middle fall=1 from=30n > /dev/null
         meas tran strise when v(strobe)=$&middle rise=1 > /dev/null
         let applied = (strise - tefall)*1e9
         set appliedval = "$&applied"

@@ -14,11 +14,14 @@ VDD vdd 0 {vdd}
 VDDP vddp 0 {vdd}
 
 * bias cell, with a sense source on its output
-XBIAS ibiasc vdd 0 bias
+XBIAS ibiasc te vdd 0 bias
 VIBIAS ibiasc ibias 0
 
 * TE held high, or raised window before the strobe, falling as STROBE rises
-VTE tea 0 PWL(0 {tehigh*vdd} {ts - window} {tehigh*vdd} {ts - window + 0.1n} {vdd} {ts} {vdd} {ts + 0.1n} 0)
+* TE high at the start stands for the previous window, which left IBIAS holding
+* the tail gate; the operating point then has the bias diode closed.
+VTEPRE tea tep PWL(0 {(1 - tehigh)*vdd} 20n {(1 - tehigh)*vdd} 20.1n 0)
+VTE tep 0 PWL(0 {tehigh*vdd} {ts - window} {tehigh*vdd} {ts - window + 0.1n} {vdd} {ts} {vdd} {ts + 0.1n} 0)
 VST sta 0 PWL(0 0 {ts - 0.05n} 0 {ts + 0.05n} {vdd})
 XBTE tea 0 0 vdd vdd te sky130_fd_sc_hd__buf_2
 XBST sta 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2

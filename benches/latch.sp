@@ -15,12 +15,15 @@ VDD vdd 0 {vdd}
 VDDP vddp 0 {vdd}
 
 * bias cell, with a sense source on its output
-XBIAS ibiasc vdd 0 bias
+XBIAS ibiasc te vdd 0 bias
 VIBIAS ibiasc ibias 0
 
 * clock phases through kit buffers
 * TE covers the low half before each strobe, as the logic drives it.
-VTE tea 0 PULSE(0 {vdd} {start} 0.1n 0.1n {half - 0.1n} {2*half})
+* TE high at the start stands for the previous window, which left IBIAS holding
+* the tail gate; the operating point then has the bias diode closed.
+VTEPRE tea tep PWL(0 {vdd} 20n {vdd} 20.1n 0)
+VTE tep 0 PULSE(0 {vdd} {start} 0.1n 0.1n {half - 0.1n} {2*half})
 VST sta 0 PULSE(0 {vdd} {start + half - 0.05n} 0.1n 0.1n {half - 0.1n} {2*half})
 XBTE tea 0 0 vdd vdd te sky130_fd_sc_hd__buf_2
 XBST sta 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2

@@ -8,7 +8,7 @@ VDD vdd 0 {vdd}
 VDDP vddp 0 {vdd}
 
 * bias cell, with a sense source on its output
-XBIAS ibiasc vdd 0 bias
+XBIAS ibiasc te vdd 0 bias
 VIBIAS ibiasc ibias 0
 
 * TE held high and STROBE low through kit buffers

@@ -4,14 +4,15 @@
 * supply ramp from 0 V over 1 us
 * The dc value is used by the live operating point only.
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
-xbias ibias vdd 0 bias
+xbias ibias vdd vdd 0 bias
 
 * comparator core as the mirror input
-* The core takes IBIAS in its preamplifier's bias diode. TE and STROBE are
-* held low, so the preamplifier is off, with its inputs at the 0.9 V common mode.
+* The bias cell's output and the core's bias diode conduct only while TE is high,
+* so TE is held high at both and the output runs as it does in each window. STROBE
+* is low, and the preamplifier's inputs sit at the 0.9 V common mode.
 vsense ibias load 0
 vcommon common 0 0.9
-XLOAD common common 0 0 load loadcmp vdd vdd 0 comparator
+XLOAD common common vdd 0 load loadcmp vdd vdd 0 comparator
 
 * steer the operating point to the live state
 * The transient solves its own starting point with the supply at 0 V, where

@@ -1,6 +1,6 @@
 * Beta-multiplier bias
 
-.subckt bias IBIAS VDD VSS
+.subckt bias IBIAS TE VDD VSS
 
 * nmos pair, 1 to 8 in weak inversion
 * diode at 31 nA/um, gm/ID 24 at tt
@@ -50,11 +50,51 @@ RTC4 t4 VSS r={seg_rest}
 * 60 nA/um and L = 4 for matching and output resistance, gm/ID 13 at tt
 XMP1 pbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMP2 nbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* output branch, on during TE only
 * three repeats give 0.73 uA out of IBIAS at tt; two (0.27 uA at slow_cold) left the
 * drawn preamplifier's time constant at 9.0 ns there against 8
-XMP3A IBIAS pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMP3B IBIAS pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMP3C IBIAS pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMP3A IBIAS pout VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMP3B IBIAS pout VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMP3C IBIAS pout VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* output gate, held and lifted outside TE
+* Pulling the output gates to VDD or switching the branch's drain or source would
+* move up to 0.4 pF of gate and channel charge onto pbias or IBIAS at every TE, and
+* IBIAS floats outside TE to hold the preamplifier's tail gate. So pout is parted
+* from pbias outside TE, keeps its charge, and is lifted by the MIM from LIFT to
+* about VDD, which turns the branch off. At the next TE the same MIM lowers it back
+* to the voltage that it held, and only then is it joined to pbias again.
+* The lift is 0.47 V at tt, 0.46 V at fast_hot and 0.42 V at slow_cold; less
+* leaves the branch leaking a few nA into IBIAS at 85 C.
+XCLIFT pout lift sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+
+* pass gate pbias to pout, on while TE and its delayed copy are both high
+* The nfet_01v8_lvt half conducts at slow_cold, where pbias is 0.92 V and the
+* pfet_01v8 half is below its threshold. Standard Vt for the pfet, because pout
+* rises above VDD at fast_hot and a low-Vt pfet would leak the lift away.
+XMPASSP pout passb pbias VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMPASSN pout pass pbias VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* TE delay, two minimum inverters
+XMD1P teb TE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMD1N teb TE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMD2P ted teb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMD2N ted teb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* PASSB = NAND(TE, TED) opens the pass gate before the lift and closes it after
+XMN1P passb TE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMN2P passb ted VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMN1N passb TE nandm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMN2N nandm ted VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMPIP pass passb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMPIN pass passb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* LIFT = NOR(TE, TED), high only while both are low
+* 1 um pull-ups move the lift MIM within about 0.3 ns
+XMR1P norm TE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMR2P lift ted norm VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMR1N lift TE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMR2N lift ted VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * start-up
 * The kick node is coupled to the supply ramp and held up only by the

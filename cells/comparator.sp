@@ -4,7 +4,7 @@
 
 .subckt comparator INP INN TE STROBE IBIAS CMP VDDP VDD VSS
 
-XPRE INP INN OUTP OUTN EN ENB IBIAS VDDP VSS preamp
+XPRE INP INN OUTP OUTN EN ENB TE IBIAS VDDP VSS preamp
 XLAT OUTP OUTN STROBE CMP CMPB VALID VDD VSS latch
 
 * TE falling-edge delay

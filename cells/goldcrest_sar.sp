@@ -41,7 +41,7 @@ XDACN TOPN SAMPLE
 
 * comparator and bias
 XCOMPARATOR TOPP TOPN TE STROBE IBIAS CMP VDDP VDDCMP VSS comparator
-XBIAS IBIAS VDDBIAS VSS bias
+XBIAS IBIAS TE VDDBIAS VSS bias
 
 * wire estimates
 * Top plates run from the switches across the array to the comparator, about 300 um each.

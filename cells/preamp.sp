@@ -1,10 +1,16 @@
 * Enabled preamplifier
-.subckt preamp INP INN OUTP OUTN EN ENB IBIAS VDDP VSS
+.subckt preamp INP INN OUTP OUTN EN ENB TE IBIAS VDDP VSS
 
-* bias diode
+* bias diode, closed during TE only
 * sized for 0.5 uA at gm/ID 18 (tt); the bias cell gives 0.73 uA at tt and 0.41 uA
 * at slow_cold. Long L for mirror matching
-XMB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMB BIASD IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* diode switch
+* The bias cell's output stops outside TE, so this switch opens and IBIAS holds the
+* tail gate on XMB and the four tail units. The same device closing at the next TE
+* takes back its own channel charge. L 1 keeps its leakage at 85 C in the pA range.
+XMG BIASD TE IBIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * tail mirror
 * four diode units give four times IBIAS (2.9 uA at tt), repeated so that each unit
