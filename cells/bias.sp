@@ -64,8 +64,9 @@ XMP3C IBIAS pout VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=
 * from pbias outside TE, keeps its charge, and is lifted by the MIM from LIFT to
 * about VDD, which turns the branch off. At the next TE the same MIM lowers it back
 * to the voltage that it held, and only then is it joined to pbias again.
-* The lift is 0.47 V at tt, 0.46 V at fast_hot and 0.42 V at slow_cold; less
-* leaves the branch leaking a few nA into IBIAS at 85 C.
+* The lift is 0.53 V at tt, 0.56 V at slow_cold and 0.48 V at fast_hot. A 3.8 um
+* plate, which lifts about 0.4 V, left the branch leaking 2 to 4 nA into IBIAS
+* at 85 C.
 XCLIFT pout lift sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 
 * pass gate pbias to pout, on while TE and its delayed copy are both high
