@@ -107,3 +107,8 @@ The plan of goldcrest-sar was read before any design work by reviewers who had n
      - serious
      - The comparator core is drawn by ``layout/comparator.py``, checked in its own configuration (``signoff/comparator.toml``: DRC in KLayout and Magic, LVS, and its decision time), and every bench that holds the comparator simulates its extracted netlist.
      - ``signoff/comparator.toml`` with the planted layout fault ``crossed_latch_gates``. ``history``, ``noise`` and every whole-circuit row on the extracted core.
+   * - R11
+     - XMB carried the bias cell's whole output at all times and only the tail switch was gated. Outside te the preamplifier's IBIAS pin drew 1.00, 0.85 and 1.20 uA at 85 C (tt, slow_cold, fast_hot), while the preamp_off row counted VDDP alone, so "no static current" was untrue for the preamplifier with its reference.
+     - serious
+     - The bias cell's output branch conducts only while TE is high: its gates are parted from pbias and lifted to about VDD by a MIM outside TE. XMB's diode connection opens on TE, and IBIAS holds the tail gate between windows. The preamp_off row counts VDDP and IBIAS.
+     - ``preamp_off`` bench prints ``vddp_off_na``, ``ibias_off_na`` and their sum (row ``preamp_off``), the output branch's own current outside te (``bias_out_off_na``), and the tail current 10 ns into the next conversion's first te against its settled value (row ``tail_first_te``, 90 % to 150 % at every corner). The planted fault ``lift_cap_to_ground`` leaves the output on between windows, and the held gate then charges towards VDD, which ``tail_first_te`` catches.
