@@ -9,7 +9,7 @@ Features
 - 10-bit offset-binary code, 200 kS/s from a 4.8 MHz clock, free-running after reset.
 - Bootstrapped sampling switches and top-plate sampling, so the input reaches the comparator at unity gain.
 - Split binary capacitor DAC of MIM units behind a bridge capacitor. The reference only charges capacitors and draws no static current.
-- Comparator with front-end enabling. The preamplifier is powered only during te, the clock's low half before each strobe, and its outputs are shorted while it is off, so it draws no static current and carries no memory of earlier bit trials.
+- Comparator with front-end enabling. The preamplifier is powered only during te, the clock's low half before each strobe, and its outputs are shorted while it is off, so it carries no memory of earlier bit trials. The bias cell's output to it conducts only during te, and the preamplifier's tail gate holds its voltage in between, so neither draws static current outside te. The bias cell's own two branches stay on.
 - DATA held for a whole conversion, with a DONE flag 12 cycles long.
 - No trim. Every offset and error in this datasheet is untrimmed.
 

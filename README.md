@@ -2,7 +2,7 @@
 
 goldcrest-sar is a 10-bit, 200 kS/s differential SAR ADC on SKY130 for the sensor inputs of a low-power microcontroller. It converts a ±1.0 V differential input around 0.9 V, driven through 1 kΩ, against a 1.0 V reference, from a 4.8 MHz clock, in 24 cycles a conversion. Every analog block is hand-written SPICE on the kit's transistors, and the SAR control is synthesisable SystemVerilog for sky130_fd_sc_hd.
 
-The comparator uses front-end enabling. The preamplifier is powered only during te, the clock's low half before each strobe, and its outputs are shorted while it is off, so it draws no static current and carries no memory of earlier bit trials into the next decision.
+The comparator uses front-end enabling. The preamplifier is powered only during te, the clock's low half before each strobe, and its outputs are shorted while it is off, so it carries no memory of earlier bit trials into the next decision. Its bias is gated with it. The bias cell's output branch conducts only while TE is high, and between windows the preamplifier's tail gate holds its voltage on its own capacitance, so neither the preamplifier nor the bias output draws static current outside te. The bias cell's own two branches (about 0.5 uA at tt) stay on.
 
 ## Block diagram
 
@@ -67,7 +67,7 @@ In that run each ngspice run used one core. The time from writing each run's dec
 
 The drawn core (signoff/comparator.toml, same run) has zero DRC errors in KLayout and Magic, matches its schematic in LVS, and decides its two core_decision inputs within 5 ns. The block benches at the crossing corners in signoff/crossings.toml all passed in that run. `make crossings` and `make mismatch` were last run on commit 8c37c05, which has the same analog circuits, and every figure was within its row's limit. doc/design_notes.rst lists those runs and the model's own trials.
 
-The history shift stays at the bisection's resolution (4.9 uV), even with TE held high. The model's fit puts the preamplifier's memory at a time constant of 5 to 11 ns, so the 104 ns window leaves at most 1.4 uV of history at slow_cold. In this design, enabling mainly buys zero static current.
+The history shift stays at the bisection's resolution (4.9 uV), even with TE held high. The model's fit puts the preamplifier's memory at a time constant of 5 to 11 ns, so the 104 ns window leaves at most 1.4 uV of history at slow_cold. In this design, enabling mainly buys a preamplifier with no static current.
 
 The datasheet, doc/datasheet.rst, gives the integrator's view, with tables and plots that `make datasheet` wrote from this run.
 
