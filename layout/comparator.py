@@ -18,6 +18,7 @@ DEVICES = {
     "bias_diode": ("nfet_01v8", 1.0, 2.0, 1, 1),        # XMB
     "tail_mirror": ("nfet_01v8", 1.0, 2.0, 4, 1),       # XMT1 to XMT4
     "tail_switch": ("nfet_01v8", 1.0, 0.5, 1, 1),       # XMS
+    "diode_switch": ("nfet_01v8", 0.42, 1.0, 1, 1),     # XMG
     "input_pair": ("nfet_01v8_lvt", 4.0, 0.5, 1, 4),    # XM1, XM2
     "diode_load": ("pfet_01v8_lvt", 0.42, 2.0, 3, 1),   # XMDP1 to 3, XMDN1 to 3
     "cross_load": ("pfet_01v8_lvt", 0.46, 2.0, 1, 1),   # XMXP, XMXN
@@ -131,7 +132,8 @@ def mirror():
     tail = fingers("tail_mirror", "IBIAS", "TAILD", "VSS")
     half = len(tail) // 2
     ends = dummy("tail_mirror", "VSS")
-    return [ends] + tail[:half] + fingers("bias_diode", "IBIAS", "IBIAS", "VSS") + tail[half:] + [ends]
+    return ([ends] + tail[:half] + fingers("bias_diode", "IBIAS", "BIASD", "VSS")
+            + fingers("diode_switch", "TE", "BIASD", "IBIAS") + tail[half:] + [ends])
 
 
 def loads():
@@ -766,7 +768,7 @@ def main():
     # trunks: met3 columns for nets that leave a channel, each near its pins' median in
     # its home channel but clear of its own vias, of the input pair and of each other
     trunk_nets = {"EN": ("logic", "a"), "ENB": ("logic", "a"), "STROBE": ("logic", "latch"), "VALIDB": ("logic", "latch"),
-                  "TEDB": ("logic",)}
+                  "TEDB": ("logic",), "TE": ("logic", "input")}
     strap = left_width - BAND // 2
     pair_span = net_spans(far_pins["preamp"])
     keep_out = [(pair_span["INP"][0] - 600, pair_span["INP"][1] + 600), (strap - TRUNK_PITCH, strap + TRUNK_PITCH)]
