@@ -76,6 +76,14 @@ XCLIFT pout lift sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 XMPASSP pout passb pbias VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XMPASSN pout pass pbias VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
+* tail gate hold
+* IBIAS floats outside TE. About 0.27 pF here, beside the 0.1 pF of the
+* preamplifier's mirror gates, divides the charge that the lift and the diode
+* switch put on it as TE falls and rises, and its drift over the tracking
+* pause. With the gates alone the tail current 10 ns into a conversion's first
+* TE was 91 % of its settled value on the extracted core at slow_cold.
+XCHOLD IBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
 * TE delay, two minimum inverters
 XMD1P teb TE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XMD1N teb TE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
