@@ -187,7 +187,7 @@ False operating point in mismatch samples at slow_cold
    With the restored coefficient, 2 of 40 mismatch seeds at slow_cold found an operating point with the kit resistor bodies near 160 V and 40 uA out of IBIAS. The startup bench caught it, because IBIAS then never reached the live value, and printed a failing t90 of 10 us. ngspice's first direct Newton solve landed there. With ``option noopiter`` the solve starts from gmin stepping and found the live point in all 40 seeds, which the transient's final current confirms. Every bench that holds the bias cell sets that option.
 
 Static current in the preamplifier's reference
-   XMB carried the bias cell's whole output at all times and only the tail switch was gated, so 0.73 uA at tt flowed from VDD through the bias output into the preamplifier between windows (1.00, 0.85 and 1.20 uA at 85 C in the preamp_off runs of ba388eb). The output branch now conducts only while TE is high. Its gates (pout) are parted from pbias outside TE by a pass gate and lifted to about VDD by a 4.6 um MIM from a NOR of TE and its delayed copy, and XMB's diode connection is opened by a switch (XMG) on TE. IBIAS then floats and holds the tail gate on XMB, the four tail units and the top level's wire between windows. On the schematic core the preamp_off bench reads 0.52, 0.54 and 0.54 nA in all outside TE at 85 C (tt, slow_cold, fast_hot), and the tail current 10 ns into the next conversion's first TE is 97.8 %, 92.8 % and 101.3 % of its settled value at the plain corners (``signoff sim signoff/goldcrest.toml preamp_off --schematic``).
+   XMB carried the bias cell's whole output at all times and only the tail switch was gated, so 0.73 uA at tt flowed from VDD through the bias output into the preamplifier between windows (1.00, 0.85 and 1.20 uA at 85 C in the preamp_off runs of ba388eb). The output branch now conducts only while TE is high. Its gates (pout) are parted from pbias outside TE by a pass gate and lifted to about VDD by a 4.6 um MIM from a NOR of TE and its delayed copy, and XMB's diode connection is opened by a switch (XMG) on TE. IBIAS then floats and holds the tail gate between windows, on XMB, the four tail units and an 11 um MIM in the bias cell. On the extracted core the preamp_off bench reads 0.70, 0.76 and 0.35 nA in all outside TE at 85 C (tt, slow_cold, fast_hot), and the tail current 10 ns into the next conversion's first TE is 97.7 %, 96.0 % and 101.4 % of its settled value at the plain corners (``signoff sim signoff/goldcrest.toml preamp_off``, one corner a run).
 
    These ways were tried first, in trial decks of the bias cell and the schematic comparator at tt, ss -40 C and ff 85 C, which are not kept. Each turned the output branch off and on at every TE.
 
@@ -198,8 +198,9 @@ Static current in the preamplifier's reference
    - A pass gate of one pfet_01v8. At slow_cold pbias is 0.92 V and the pfet's threshold near 1 V, so pout was never refreshed and the tail carried 0.35 uA in place of 1.6 uA. A pfet_01v8_lvt pass leaked the lift into pbias at 85 C, where pout sits above VDD, and IBIAS drew up to 5 nA. The pass gate is now a pfet_01v8 beside an nfet_01v8_lvt.
    - A lift MIM of 3.5 or 3.8 um. The lift of about 0.4 V left the branch leaking 1 to 10 nA at 85 C, which raised the held gate by up to 0.3 V over the tracking pause.
    - A MIM from the inverse of the lift into IBIAS, to cancel the charge that the lift couples into it. The smallest plate (2 um, about 8 fF) put in twice the charge and pulled the held gate down by up to 0.3 V at slow_cold.
+   - No hold capacitor beyond the mirror gates. On the extracted core the lift's charge raised the tail gate by 31 to 72 mV as TE fell, until EN fell, the gate drifted by up to 44 mV over the tracking pause at 85 C, and the tail current 10 ns into the first TE was 91.4 % of settled at slow_cold. An 8 um MIM gave 94.2 %.
 
-   What remains: the lift couples charge through the output devices into the floating IBIAS as TE falls, and the tail gate sits 31 to 75 mV high at 85 C (10 and 39 mV at slow_cold and tt at their own temperatures) until EN falls, while the latch decides. The lowering at the next TE takes the same charge back. Over the tracking pause the held gate moves by -12 to +37 mV (``preamp_off.hold_drift_mv``).
+   What remains: the lift couples charge through the output devices into the floating IBIAS as TE falls, and the tail gate sits up to 18 mV high at 85 C until EN falls, while the latch decides. The lowering at the next TE takes the same charge back. Over the tracking pause the held gate moves by -3 to +9 mV (``preamp_off.hold_drift_mv``).
 
 Tail current read on the extracted core
    The extracted tail devices have no names. Reading the tail as the core's ground current less IBIAS gave 88.8 % at slow_cold, because the preamplifier's outputs fall during the first 20 ns of the window and their capacitance to ground returns current through the same pin. Trapezoidal integration also made the sensed currents ring from step to step. The bench now drives four copies of a tail unit from a unity copy of IBIAS, with Gear integration, and averages from 9.5 to 10.5 ns.
