@@ -76,6 +76,14 @@ XCLIFT pout lift sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 XMPASSP pout passb pbias VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XMPASSN pout pass pbias VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
+* pass gate during start-up
+* On a supply ramp the lift MIM and the output gates follow VDD, which would keep
+* the branch off, and IBIAS would reach the first TE at 0 V: the first conversion's
+* trials then decided in up to 69 ns at slow_cold. While the start-up kick is high
+* this device joins pout to pbias, so the branch charges IBIAS towards VDD, where
+* it stops, and the first TE's bias diode brings it down in a few ns.
+XMKICK pout kick pbias VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
 * tail gate hold
 * IBIAS floats outside TE. About 0.27 pF here, beside the 0.1 pF of the
 * preamplifier's mirror gates, divides the charge that the lift and the diode
