@@ -70,7 +70,7 @@ FLOW_RESULTS := $(FLOW)/results/sky130hd/sar_ctrl/base
 
 flow: $(FLOW)/sar_ctrl.sp
 
-$(FLOW_RESULTS)/6_final.odb: $(RTL) flow/run.sh flow/config.mk flow/constraint.sdc flow/post_cts.tcl
+$(FLOW_RESULTS)/6_final.odb: $(RTL) flow/run.sh flow/config.mk flow/constraint.sdc flow/pre_place.tcl flow/post_cts.tcl
 	rm -rf $(FLOW)
 	flow/run.sh > build/flow.log 2>&1 || { tail -30 build/flow.log; exit 1; }
 	mv build/flow.log $(FLOW)/flow.log

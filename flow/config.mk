@@ -23,9 +23,19 @@ export PLACE_DENSITY = 0.55
 # Latency balancing pads the strobe gate's clock with delay buffers to match
 # the gated register trees, and STROBE then rises 1 ns after TE falls at the
 # slow corner. The tree is built without it, and the skew to the gated
-# registers is left to hold repair. Small buffers suit the 4.8 MHz clock.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay \
-    -buf_list sky130_fd_sc_hd__clkbuf_4
+# registers is left to hold repair. The stock flow also gives every gated net
+# its own three buffers, even a net of two flops, so the tree is built on CLK
+# alone. CLK's one sink is the RTL's root buffer, which the placement hook
+# keeps from buffer removal, so the tree adds nothing.
+export CTS_ARGS = -repair_clock_nets -no_insertion_delay -dont_use_dummy_load \
+    -buf_list sky130_fd_sc_hd__clkbuf_1 -clk_nets CLK
+export PRE_GLOBAL_PLACE_TCL = $(FLOW_DIR)/pre_place.tcl
+
+# Port buffers
+# The stock choice is a delay cell (clkdlybuf4s15_1) on every port. Only the
+# inputs get a buffer, and each output is driven by its own flop, gate or
+# inverter against the constraints' output load.
+export BUFFER_PORTS_ARGS = -inputs -buffer_cell sky130_fd_sc_hd__buf_1
 
 # Repair after the tree with the SDC read again
 # SDC_FILE is unset by the clock tree stage, so the hook finds the SDC under

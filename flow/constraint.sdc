@@ -37,6 +37,12 @@ set_input_delay -clock strobe -min 0.0 [get_ports CMP]
 set_input_delay -clock clk 0.0 [get_ports RST_N]
 set_false_path -hold -from [get_ports RST_N]
 
+# Clear of the SAR register
+# Armed releases the clear at the falling edge of cycle 13, where every pair's
+# gate is closed, so no SAR clock edge falls with it and the removal check has
+# no edge to hold against. The recovery check against the next edge stays.
+set_false_path -hold -from [get_cells {armed$*}] -to [all_registers -async_pins]
+
 # DAC controls
 # A decision registered at a falling edge must reach the DAC drivers within
 # dac_budget of that same edge, so the delay counts against the next falling edge.
