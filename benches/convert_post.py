@@ -3,7 +3,8 @@
 
 Reads the tables that the whole-circuit decks write into their run folder:
 samples.tsv (t_sample), done.tsv (t_done d9 .. d0), stimulus.tsv and
-strobes.tsv (t_strobe delay).
+strobes.tsv (t_strobe delay), and for power, power.tsv (each window's
+duration and each part's energy) and loads.tsv (t_read code done).
 """
 
 import argparse
@@ -101,6 +102,44 @@ def judge_levels(folder, minimum_conversions):
     print(f"max_error_lsb = {measure.worst(residuals):.3f}")
 
 
+def judge_power(folder):
+    columns = ["duration", *measure.POWER_PARTS, "input"]
+    table = measure.read_table(os.path.join(folder, "power.tsv"), columns)
+    parts = measure.power_parts(table)
+
+    # Check that DATA loaded the same code at each window with DONE high
+    loads = measure.read_table(os.path.join(folder, "loads.tsv"), ["t_read", "code", "done"])
+    if loads["code"].size != table["duration"].size:
+        raise measure.MeasurementError(f"{loads['code'].size} DATA loads read, expected {table['duration'].size}")
+    high = max(loads["done"].max(), 0.0)
+    if high <= 0 or np.any(loads["done"] < high / 2):
+        raise measure.MeasurementError("DONE was low after a DATA load in the windows")
+    for index, code in enumerate(loads["code"], start=1):
+        print(f"code_{index} = {int(code)}")
+
+    # Print how far TE falls ahead of STROBE rising at the comparator's pins
+    strobes = measure.read_table(os.path.join(folder, "strobes.tsv"), ["t_strobe", "te_lead"])
+    if np.any(np.abs(strobes["te_lead"]) >= 10e-9):
+        raise measure.MeasurementError("a strobe has no TE fall within 10 ns of it")
+    print(f"te_strobe_gap_pins_ns = {strobes['te_lead'].max() * 1e9:.4f}")
+
+    # Print each part's closure, and spoil the run if one has not settled
+    for part, (_, closure) in parts.items():
+        print(f"closure_{part}_pct = {closure:.4f}")
+    unsettled = [part for part, (_, closure) in parts.items() if abs(closure) > measure.CLOSURE_LIMIT_PCT]
+    if unsettled:
+        raise measure.MeasurementError(
+            f"charge changes by more than {measure.CLOSURE_LIMIT_PCT} % between windows: " + ", ".join(unsettled))
+
+    # Print each part and the total
+    for part, (power, _) in parts.items():
+        print(f"{part}_uw = {power * 1e6:.4f}")
+    input_power = table["input"].sum() / table["duration"].sum()
+    print(f"input_sources_uw = {input_power * 1e6:.4f}")
+    total = sum(power for power, _ in parts.values())
+    print(f"total_uw = {total * 1e6:.4f}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("kind", choices=["sine", "levels", "power"])
@@ -114,6 +153,8 @@ def main():
             judge_sine(arguments.folder, arguments.conversions)
         elif arguments.kind == "levels":
             judge_levels(arguments.folder, arguments.conversions)
+        else:
+            judge_power(arguments.folder)
     except (measure.MeasurementError, OSError) as error:
         measure.fail(str(error))
 

@@ -121,6 +121,36 @@ def worst(values):
     return float(np.abs(values).max())
 
 
+POWER_PARTS = ("switches", "dac_drivers", "comparator", "bias", "preamp", "reference", "logic", "clock")
+CLOSURE_LIMIT_PCT = 1.0
+
+
+def power_parts(table, parts=POWER_PARTS):
+    """Average power and closure of each part over consecutive windows.
+
+    The table gives each window's duration and each part's energy in it, one
+    row a window. Returns {part: (mean power in W, closure in %)}, where the
+    closure is the largest change of a part's energy from one window to the
+    next, relative to the earlier window.
+    """
+    duration = np.asarray(table["duration"], dtype=float)
+    if duration.size < 2:
+        raise MeasurementError(f"power needs at least two windows, got {duration.size}")
+    if np.any(duration <= 0):
+        raise MeasurementError("a window has no duration")
+    result = {}
+    for part in parts:
+        energy = np.asarray(table[part], dtype=float)
+        if energy.shape != duration.shape:
+            raise MeasurementError(f"{part}: {energy.size} windows, expected {duration.size}")
+        if np.any(energy <= 0):
+            raise MeasurementError(f"{part}: a window draws no energy")
+        changes = 100 * (energy[1:] / energy[:-1] - 1)
+        closure = float(changes[np.argmax(np.abs(changes))])
+        result[part] = (float(energy.sum() / duration.sum()), closure)
+    return result
+
+
 def fail(message):
     print(f"error: {message}", file=sys.stderr)
     sys.exit(1)

@@ -10,7 +10,7 @@ Whole-circuit power with the logic on transistors
 .options method=gear
 
 .param tclk = {1/4.8meg}
-.param fin = 87.5k
+.param tconv = {24 * tclk}
 .param amplitude = 0.944
 .param release = {0.5u + tclk/4}
 
@@ -22,12 +22,12 @@ XSAR inp inn vref sample te strobe
 + nl8 nl7 nl6 nl5 nl4 nl3 nl2 nl1 nl0
 + cmp vddp vddswitch vdddac vddcmp vddbias 0 goldcrest_sar_blocks
 
-* time-step bounds after the strobes of the three conversions
+* time-step bounds after the strobes of the four conversions
 .param first_strobe = {(5 + 14) * tclk}
-.param tconv = {24 * tclk}
 XSTEPS0 conversion_bursts at={first_strobe} tclk={tclk}
 XSTEPS1 conversion_bursts at={first_strobe + tconv} tclk={tclk}
 XSTEPS2 conversion_bursts at={first_strobe + 2*tconv} tclk={tclk}
+XSTEPS3 conversion_bursts at={first_strobe + 3*tconv} tclk={tclk}
 
 * supplies, one a share
 VDDSWITCH vddswitch 0 {vdd}
@@ -55,8 +55,12 @@ XLOGIC clk rst_n cmp a_sample a_te a_strobe
 + vddd 0 sar_ctrl
 
 * differential sine through 1 kohm on each side
-VINP inpsource 0 sin(0.9 {amplitude/2} {fin})
-VINN innsource 0 sin(0.9 {-amplitude/2} {fin})
+* The sine runs at the sample rate, so every conversion tracks the same swing
+* and samples the same point (+0.47 V, on a rising slope). Every supply's
+* charge then repeats from one conversion to the next, which a near-Nyquist
+* sine would not give, because the reference's charge follows the code.
+VINP inpsource 0 sin(0.9 {amplitude/2} {1/tconv} 0 0 120)
+VINN innsource 0 sin(0.9 {-amplitude/2} {1/tconv} 0 0 120)
 RINP inpsource inp 1k
 RINN innsource inn 1k
 
@@ -67,91 +71,99 @@ set num_threads=1
 * The kit's res_xhigh_po can give a false operating point with its bodies near
 * 160 V, and ngspice's first direct Newton solve found one in some mismatch samples.
 option noopiter
+
+* measure two conversions from just after the first DATA load
+* DATA skips the first conversion after release and loads the second at the
+* rising edge of cycle 0 of the third, 53 clock periods from the start. That
+* first load changes every DATA bit that the code sets, which no later load
+* does at this input, so each window starts a quarter period after a load and
+* holds the next one.
 let tclk = 1/4.8e6
-let start = 5 * tclk + 24 * tclk
-let middle = start + 24 * tclk
-let stop = middle + 24 * tclk
-let run = stop + 20e-9
-save v(vddcmp) v(vrefsource) v(strobe) v(xsar.xcomparator.valid) v(done)
+let tconv = 24 * tclk
+let start = 53.25 * tclk
+let middle = start + tconv
+let stop = middle + tconv
+let run = stop + 1e-9
+save v(vddcmp) v(vrefsource) v(te) v(strobe) v(xsar.xcomparator.valid) v(done)
 + v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
++ v(inpsource) v(innsource) vinp#branch vinn#branch vclk#branch
 + vddswitch#branch vdddac#branch vddcmp#branch vddbias#branch vddp#branch vddd#branch vrefsource#branch
 tran 1n $&run 0 5n
 
-* average each share over two conversions after the first
-* Every supply is a constant source, so its power is its voltage times the mean
-* current. The change from the first conversion to the second is printed to show
-* that the averages have settled.
+* take each part's energy in each window
+* Every supply is a constant source, so its energy is its voltage times the
+* charge it delivers. The CLK source gets back on each fall what it gave on
+* each rise, so the clock input is counted as the charge that the source
+* delivers into the pin, at the clock's high level, as a clock driver would
+* draw it from its own supply. The input sources are counted apart.
 let supply = v(vddcmp)[0]
-meas tran switch_first avg vddswitch#branch from=$&start to=$&middle > /dev/null
-meas tran switch_second avg vddswitch#branch from=$&middle to=$&stop > /dev/null
-meas tran dac_first avg vdddac#branch from=$&start to=$&middle > /dev/null
-meas tran dac_second avg vdddac#branch from=$&middle to=$&stop > /dev/null
-meas tran cmp_first avg vddcmp#branch from=$&start to=$&middle > /dev/null
-meas tran cmp_second avg vddcmp#branch from=$&middle to=$&stop > /dev/null
-meas tran bias_first avg vddbias#branch from=$&start to=$&middle > /dev/null
-meas tran bias_second avg vddbias#branch from=$&middle to=$&stop > /dev/null
-meas tran preamp_first avg vddp#branch from=$&start to=$&middle > /dev/null
-meas tran preamp_second avg vddp#branch from=$&middle to=$&stop > /dev/null
-meas tran logic_first avg vddd#branch from=$&start to=$&middle > /dev/null
-meas tran logic_second avg vddd#branch from=$&middle to=$&stop > /dev/null
-meas tran reference_first avg vrefsource#branch from=$&start to=$&middle > /dev/null
-meas tran reference_second avg vrefsource#branch from=$&middle to=$&stop > /dev/null
 meas tran reference_level find v(vrefsource) at=$&start > /dev/null
-
-* report by block
-let switches_uw = -(switch_first + switch_second) / 2 * supply * 1e6
-let dac_drivers_uw = -(dac_first + dac_second) / 2 * supply * 1e6
-let comparator_uw = -(cmp_first + cmp_second) / 2 * supply * 1e6
-let bias_uw = -(bias_first + bias_second) / 2 * supply * 1e6
-let preamp_uw = -(preamp_first + preamp_second) / 2 * supply * 1e6
-let logic_uw = -(logic_first + logic_second) / 2 * supply * 1e6
-let reference_uw = -(reference_first + reference_second) / 2 * reference_level * 1e6
-let analog_uw = switches_uw + dac_drivers_uw + comparator_uw + bias_uw
-let total_uw = analog_uw + preamp_uw + logic_uw + reference_uw
-let logic_change_pct = 100 * (logic_second / logic_first - 1)
-let analog_change_pct = 100 * ((switch_second + dac_second + cmp_second + bias_second) / (switch_first + dac_first + cmp_first + bias_first) - 1)
-echo "switches_uw = $&switches_uw"
-echo "dac_drivers_uw = $&dac_drivers_uw"
-echo "comparator_uw = $&comparator_uw"
-echo "bias_uw = $&bias_uw"
-echo "preamp_uw = $&preamp_uw"
-echo "reference_uw = $&reference_uw"
-echo "logic_uw = $&logic_uw"
-echo "analog_uw = $&analog_uw"
-echo "total_uw = $&total_uw"
-echo "logic_change_pct = $&logic_change_pct"
-echo "analog_change_pct = $&analog_change_pct"
+let clock_in = -vclk#branch
+let clock_charging = clock_in * (clock_in gt 0)
+let input_power = -(v(inpsource) * vinp#branch + v(innsource) * vinn#branch)
+echo "t_start duration switches dac_drivers comparator bias preamp reference logic clock input" > power.tsv
+foreach window 1 2
+  let from = start + ($window - 1) * tconv
+  let to = from + tconv
+  meas tran q_switch integ vddswitch#branch from=$&from to=$&to > /dev/null
+  meas tran q_dac integ vdddac#branch from=$&from to=$&to > /dev/null
+  meas tran q_cmp integ vddcmp#branch from=$&from to=$&to > /dev/null
+  meas tran q_bias integ vddbias#branch from=$&from to=$&to > /dev/null
+  meas tran q_preamp integ vddp#branch from=$&from to=$&to > /dev/null
+  meas tran q_reference integ vrefsource#branch from=$&from to=$&to > /dev/null
+  meas tran q_logic integ vddd#branch from=$&from to=$&to > /dev/null
+  meas tran q_clock integ clock_charging from=$&from to=$&to > /dev/null
+  meas tran e_input integ input_power from=$&from to=$&to > /dev/null
+  let e_switch = -q_switch * supply
+  let e_dac = -q_dac * supply
+  let e_cmp = -q_cmp * supply
+  let e_bias = -q_bias * supply
+  let e_preamp = -q_preamp * supply
+  let e_reference = -q_reference * reference_level
+  let e_logic = -q_logic * supply
+  let e_clock = q_clock * supply
+  echo "$&from $&tconv $&e_switch $&e_dac $&e_cmp $&e_bias $&e_preamp $&e_reference $&e_logic $&e_clock $&e_input" >> power.tsv
+end
 
 * write each strobe with its delay to the VALID rise that follows it
-* The delay is written apart because echo keeps six digits, 100 ps late in a run.
+* The delay is written apart because echo keeps six digits, 100 ps late in a
+* run. The time by which TE falls ahead of STROBE rising at the comparator's
+* pins is written with it.
 let half = supply / 2
-echo "t_strobe delay" > strobes.tsv
+echo "t_strobe delay te_lead" > strobes.tsv
+* The four conversions hold exactly 40 strobes, and a measure that finds
+* nothing voids the run, so the loop stops there.
 let index = 1
-while index <= 30
+while index <= 40
   let t_strobe = -1
   meas tran t_strobe when v(strobe)=$&half rise=$&index > /dev/null
-  if t_strobe < 0
-    break
-  end
   let t_valid = -1
   meas tran t_valid when v(xsar.xcomparator.valid)=$&half rise=1 from=$&t_strobe > /dev/null
   let delay = t_valid - t_strobe
-  echo "$&t_strobe $&delay" >> strobes.tsv
+  let t_te = -1
+  let te_from = t_strobe - 10e-9
+  let te_to = t_strobe + 10e-9
+  meas tran t_te when v(te)=$&half fall=1 from=$&te_from to=$&te_to > /dev/null
+  let te_lead = t_strobe - t_te
+  if t_te < 0
+    let te_lead = -1
+  end
+  echo "$&t_strobe $&delay $&te_lead" >> strobes.tsv
   let index = index + 1
 end
 
-* print the code that DATA holds after each load, and DONE
-* DATA and DONE skip the first conversion, so DATA still reads 0 at start,
-* and loads the second conversion at middle, as DONE rises.
-foreach load start middle
-  let t_read = $load + tclk
+* write the code that DATA holds after the load at each window's start, and DONE
+* DONE rises half a period after each load, so both are read a quarter period later.
+echo "t_read code done" > loads.tsv
+foreach window 1 2
+  let t_read = start + ($window - 1) * tconv + 0.5 * tclk
   let code = 0
   foreach bit 9 8 7 6 5 4 3 2 1 0
     meas tran bit_level find v(data$bit) at=$&t_read > /dev/null
     let code = code + (bit_level gt half) * 2^$bit
   end
   meas tran done_level find v(done) at=$&t_read > /dev/null
-  echo "code after the $load load: $&code, DONE $&done_level V"
+  echo "$&t_read $&code $&done_level" >> loads.tsv
 end
 .endc
 .end

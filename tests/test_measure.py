@@ -164,10 +164,14 @@ def run_post(kind, folder, conversions, strobes=4):
         capture_output=True, text=True, check=False)
 
 
-def write_strobes(folder, delays):
+def write_strobes(folder, delays, te_leads=None):
     strobes = np.arange(len(delays)) * 208e-9 + 4e-6
-    rows = "".join(f"{t:.9e} {d:.6e}\n" for t, d in zip(strobes, delays))
-    (folder / "strobes.tsv").write_text("t_strobe delay\n" + rows)
+    if te_leads is None:
+        rows = "".join(f"{t:.9e} {d:.6e}\n" for t, d in zip(strobes, delays))
+        (folder / "strobes.tsv").write_text("t_strobe delay\n" + rows)
+    else:
+        rows = "".join(f"{t:.9e} {d:.6e} {g:.6e}\n" for t, d, g in zip(strobes, delays, te_leads))
+        (folder / "strobes.tsv").write_text("t_strobe delay te_lead\n" + rows)
 
 
 def test_levels_case_gives_known_figures():
@@ -187,12 +191,105 @@ def test_post_fails_on_too_few_strobes():
     assert "max_error_lsb" not in result.stdout
 
 
-def test_power_post_reports_the_slowest_decision(tmp_path):
-    write_strobes(tmp_path, [1.9e-9, 6.1e-9, 2.0e-9])
+# power
+POWER_UW = {"switches": 0.3, "dac_drivers": 0.06, "comparator": 1.2, "bias": 2.2, "preamp": 1.2,
+            "reference": 0.27, "logic": 4.5, "clock": 0.13}
+
+
+def write_power(folder, changes_pct=None, done=1.8, loads=2, te_leads=(0.1e-9, -0.05e-9, 0.3e-9)):
+    """Write two 5 us windows of the parts above, the second changed by changes_pct."""
+    changes_pct = changes_pct or {}
+    duration = 5e-6
+    header = "t_start duration " + " ".join(POWER_UW) + " input\n"
+    rows = ""
+    for window in range(2):
+        energies = [POWER_UW[part] * 1e-6 * duration * (1 + (changes_pct.get(part, 0) / 100 if window else 0))
+                    for part in POWER_UW]
+        rows += f"{11e-6 + window * duration:.6e} {duration:.6e} " + " ".join(f"{e:.6e}" for e in energies)
+        rows += f" {0.02e-6 * duration:.6e}\n"
+    (folder / "power.tsv").write_text(header + rows)
+    reads = "".join(f"{11.3e-6 + index * duration:.6e} 753 {done}\n" for index in range(loads))
+    (folder / "loads.tsv").write_text("t_read code done\n" + reads)
+    write_strobes(folder, [1.9e-9, 6.1e-9, 2.0e-9], te_leads)
+
+
+def test_power_parts_give_mean_power_and_signed_closure():
+    table = {"duration": np.array([5e-6, 5e-6, 5e-6]),
+             "logic": np.array([20e-12, 20.1e-12, 19.7e-12]),
+             "clock": np.array([1e-12, 0.98e-12, 0.98e-12])}
+    parts = measure.power_parts(table, ("logic", "clock"))
+    assert parts["logic"][0] == pytest.approx(59.8e-12 / 15e-6)
+    assert parts["logic"][1] == pytest.approx(100 * (19.7 / 20.1 - 1))
+    assert parts["clock"][1] == pytest.approx(-2.0)
+
+    # the largest change is found in either order
+    reversed_table = {name: values[::-1] for name, values in table.items()}
+    parts = measure.power_parts(reversed_table, ("logic", "clock"))
+    assert parts["logic"][1] == pytest.approx(100 * (20.1 / 19.7 - 1))
+    assert parts["clock"][1] == pytest.approx(100 * (1 / 0.98 - 1))
+
+
+def test_power_parts_refuse_one_window_and_empty_parts():
+    with pytest.raises(measure.MeasurementError):
+        measure.power_parts({"duration": np.array([5e-6]), "logic": np.array([1e-12])}, ("logic",))
+    with pytest.raises(measure.MeasurementError):
+        measure.power_parts({"duration": np.array([5e-6, 5e-6]), "logic": np.array([1e-12, 0.0])}, ("logic",))
+
+
+def test_power_post_counts_every_part_and_the_slowest_decision(tmp_path):
+    write_power(tmp_path)
     result = run_post("power", str(tmp_path), 0, strobes=3)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert float(figures["strobe_to_valid_ns"]) == pytest.approx(6.1)
+    assert float(figures["logic_uw"]) == pytest.approx(4.5)
+    assert float(figures["clock_uw"]) == pytest.approx(0.13)
+    assert float(figures["total_uw"]) == pytest.approx(sum(POWER_UW.values()), abs=1e-3)
+    assert float(figures["input_sources_uw"]) == pytest.approx(0.02)
+    assert float(figures["closure_logic_pct"]) == pytest.approx(0.0, abs=1e-3)
+    assert int(figures["code_2"]) == 753
+    assert float(figures["te_strobe_gap_pins_ns"]) == pytest.approx(0.3)
+
+
+def test_power_post_takes_the_largest_te_lead_in_either_order(tmp_path):
+    write_power(tmp_path, te_leads=(0.3e-9, 0.1e-9, -0.2e-9))
+    figures = dict(line.split(" = ") for line in run_post("power", str(tmp_path), 0, strobes=3).stdout.splitlines()
+                   if " = " in line)
+    assert float(figures["te_strobe_gap_pins_ns"]) == pytest.approx(0.3)
+
+    # a strobe with no TE fall near it fails
+    write_power(tmp_path, te_leads=(0.1e-9, -1.0, 0.2e-9))
+    result = run_post("power", str(tmp_path), 0, strobes=3)
+    assert result.returncode != 0
+    assert "total_uw" not in result.stdout
+
+
+@pytest.mark.parametrize("part", ["reference", "clock"])
+def test_power_post_spoils_a_run_that_has_not_settled(tmp_path, part):
+    write_power(tmp_path, {part: -1.5, "logic": 0.5})
+    result = run_post("power", str(tmp_path), 0, strobes=3)
+    assert result.returncode != 0
+    assert part in result.stderr
+    assert "total_uw" not in result.stdout
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert float(figures[f"closure_{part}_pct"]) == pytest.approx(-1.5, abs=1e-3)
+
+
+def test_power_post_fails_without_done_or_a_load(tmp_path):
+    write_power(tmp_path, done=0.0)
+    assert run_post("power", str(tmp_path), 0, strobes=3).returncode != 0
+    write_power(tmp_path, loads=1)
+    assert run_post("power", str(tmp_path), 0, strobes=3).returncode != 0
+
+
+def test_power_post_fails_on_a_garbled_energy(tmp_path):
+    write_power(tmp_path)
+    text = (tmp_path / "power.tsv").read_text().splitlines()
+    text[2] = text[2].replace(text[2].split()[8], "nan")
+    (tmp_path / "power.tsv").write_text("\n".join(text) + "\n")
+    result = run_post("power", str(tmp_path), 0, strobes=3)
+    assert result.returncode != 0
+    assert "total_uw" not in result.stdout
 
 
 def test_sine_case_pairs_each_done_with_its_own_sample(tmp_path):
