@@ -224,7 +224,60 @@ DATA loaded the first conversion after reset
    The first conversion after reset raises no DONE, because its tracking may start from an uncharged boost capacitor, but DATA still loaded its code at the next cycle 0. A reader that polls DATA saw that code for a whole conversion. DATA's clock gate now opens only once DONE's has passed the first conversion, so DATA reads 0 until the second conversion completes. The logic bench checks this. On a scratch copy with the old gate enable restored, it reported 24288 failures (Verilator, RTL).
 
 TE fell 1.06 ns before STROBE after the stock clock tree
-   With the flow's default clock tree, latency balancing put eight clkbuf_16 delay buffers in front of STROBE's clock gate, and TE fell 1.06 ns before STROBE rose at the core's pins at the slow timing corner (0.38 ns at the fast one), beyond the 0.5 ns that the core tolerates (OpenSTA on the routed netlist, flow bench run before the change). The tree is now built from clkbuf_4 without latency balancing (``flow/config.mk``), and hold repair added one buffer for the skew to the gated registers. In the CI run of af200f5 the gap reads 0.11 ns and 0.03 ns (OpenSTA on the routed netlist).
+   With the flow's default clock tree, latency balancing put eight clkbuf_16 delay buffers in front of STROBE's clock gate, and TE fell 1.06 ns before STROBE rose at sar_ctrl's ports at the slow timing corner (0.38 ns at the fast one), beyond the 0.5 ns that the core tolerates (OpenSTA on the routed netlist, flow bench run before the change). The tree is now built from clkbuf_4 without latency balancing (``flow/config.mk``), and hold repair added one buffer for the skew to the gated registers. In the CI run of af200f5 the gap reads 0.11 ns and 0.03 ns (OpenSTA on the routed netlist).
 
 Logic power on the routed netlist
    With its clock tree, port buffers and routed wire loads, sar_ctrl draws 6.78 uW at tt (power bench in the CI run of af200f5, routed logic and extracted core on transistors), against 3.85 uW on the synthesized netlist (CI run of 88dd4a4) and the plan's 6 uW budget. The whole circuit draws 11.95 uW, within 20 uW and the 12 uW stretch row. The flow puts a delay cell (clkdlybuf4s15_1) on every port, TE and STROBE included, which is a likely place to save power that was not tried.
+
+TE-to-STROBE gap taken at the ports
+   The flow bench times TE falling against STROBE rising at sar_ctrl's own ports, from the same rising edge of CLK, not at the comparator's pins. The buffers of the analog top between the two are not in that figure. The power bench therefore also prints the largest time by which TE falls ahead of STROBE at the comparator's pins over its 40 strobes (``power.te_strobe_gap_pins_ns``, tt only), which reads 0.00 ns in the power run named below, where TE falls 0 to 10 ps after STROBE rises at every strobe.
+
+Removal check against a suppressed SAR clock edge
+   ``armed`` releases the SAR register's clear at the falling edge of cycle 13, and OpenSTA held that release against a SAR clock edge at the same instant. The clock gate suppresses that edge, but hold repair inserted a delay cell (dlygate4sd3_1) for it, and that path set the hold slack of 0.18 ns at the fast corner (OpenSTA on the routed netlist of ba388eb). The constraints now leave out the removal check from ``armed`` to the asynchronous pins and keep its recovery check against the next edge (``flow/constraint.sdc``). No delay cell is left in the routed netlist, and the worst hold path at the fast corner is now the synchronizer's, from flop to flop, with 0.23 ns (``signoff sim`` of the flow bench on commit 1bf3681).
+
+Power averaged over the first conversions after release
+   The power bench averaged the first and second conversions after release. The first loads no DATA, because DATA skips it, so the two windows differed in the logic's work, and the bench printed their difference without holding it. It also left out the charge that the bench's CLK source delivers into the CLK pin, and its near-Nyquist sine made the reference's charge differ from one conversion to the next. The bench now drives a sine at the sample rate, so that every conversion tracks the same swing and samples the same point (+0.472 V, which converts to 758), and averages two conversions that start a quarter period after the first DATA load and each hold one load. The post script fails the run if any part's energy changes by more than 1 % from one window to the next, and prints each part, the clock input among them. The CLK source's net power is near zero (0.010 uW in a scratch transistor run of the routed logic alone), because a source with finite edges gets back on each fall what it gave on each rise. The clock input is counted as the charge that the source delivers into the pin while it rises, at the clock's high level, which is what a clock driver draws from its own supply. Note that DATA then loads the same code at every conversion, so its outputs do not toggle, which a changing input would add (ten flops and their wires, a few nW).
+
+   With the logic of the next note, the power bench on commit 5903de3 (``signoff sim signoff/goldcrest.toml power --corner tt``, routed logic and extracted core on transistors) gives the parts below, and every part's energy closes within 0.17 % from the first window to the second. The input sources give 0.082 uW apart. The same bench on the design before this change (commit ba388eb, in a copy of that tree) gives 12.16 uW, with 6.84 uW in the logic and 0.121 uW at the CLK input, which misses the 12 uW stretch row. The run took 23 minutes of one core, where the CI run of 17b0cdb gives 19.9 minutes for the earlier bench of three conversions.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - part
+        - power (uW)
+      * - Sampling switches
+        - 0.267
+      * - DAC drivers
+        - 0.060
+      * - Comparator, less the preamplifier
+        - 1.197
+      * - Bias
+        - 2.190
+      * - Preamplifier
+        - 1.182
+      * - Reference
+        - 0.302
+      * - Logic, with the output buffers of the analog top
+        - 4.474
+      * - CLK input
+        - 0.043
+      * - Total
+        - 9.715
+
+Logic power with each decision pair clocked at its own trial
+   The 19 SAR flops were clocked at every trial, the free clock ran 13 sinks through three clkbuf_4, and every port had a delay cell as its buffer. The attempts below were made in turn. Each figure marked OpenSTA is ``report_power`` on the routed netlist at the tt Liberty, with activity from an Icarus run of the routed gates over the same two conversions as the power bench. Each figure marked transistors is a transistor run of the routed sar_ctrl alone at tt with the power bench's clock, reset and windows, and with CMP toggling at every strobe, which is more often than the comparator does. These were scratch runs on this change's intermediate versions and are not kept in the project. OpenSTA reads about 1.5 times the transistor figure, and its ranking of small changes was often wrong.
+
+   - The design before the change: 10.29 uW in OpenSTA and 6.73 uW on transistors.
+   - Each decision pair and bit 0 behind its own clock gate, hung off the SAR clock, with the enable muxes gone, DATA's gate hung off DONE's, and the removal check above left out: 9.53 uW in OpenSTA. The stock clock tree gave every gated net its own three clkbuf_4, 41 in all.
+   - The same with clkbuf_1 in the tree and no dummy loads: 9.00 uW, with 11 delay cells added by hold repair.
+   - The tree built on CLK alone (``-clk_nets CLK``), which leaves each gated net on its gate's own output: 7.85 uW.
+   - buf_1 port buffers in place of the delay cells: 7.57 uW in OpenSTA and 5.11 uW on transistors.
+   - The synchronizer and the counter's upper four bits behind a gate that is open only as an odd count ends, because they change only then: 7.17 uW in OpenSTA and 5.06 uW on transistors. In the power bench the logic drew 5.23 uW and the whole circuit 10.52 uW (``signoff sim`` of the power bench on that version, tt). With each cell on its own supply in the same transistor run, the combinational cells drew 1.40 uW, about a third of it in the counter's half adders, which the lowest bit toggled at every cycle. The counter, synchronizer, SAMPLE and armed flops drew 1.02 uW, the five gates on the free clock 0.90 uW, the clock tree 0.66 uW, the eleven gates under the SAR and DONE clocks 0.39 uW, the SAR flops 0.32 uW, the port buffers 0.30 uW and the DATA and DONE flops 0.09 uW.
+   - STROBE's gate shared with the SAR clock, which saves one gate on the free clock: 6.92 uW in OpenSTA, but the pair gates' load delayed STROBE's rise by 0.9 ns, and TE fell 1.05 ns ahead of STROBE at the slow timing corner against 0.5 ns (0.31 ns at the fast one). This was not kept.
+   - DONE's gate hung off the odd gate, with the counter's upper bits counting on their own: 7.24 uW in OpenSTA, with a hold delay cell on the lowest counter bit, which toggles at every cycle. The upper bits counting on their own alone gave 7.75 uW with two such cells, which served the pair gates' enables, decoded from the count, against the SAR clock. Neither was kept.
+   - The pair gates' enables taken from the SAR register in place of the count, so that they change only at falling edges, half a period from the SAR clock's rise: 6.95 uW in OpenSTA and 5.06 uW on transistors, with no delay cell.
+   - With that, the counter's upper bits counting on their own again: 6.88 uW in OpenSTA and 4.73 uW on transistors, with no delay cell.
+   - One clkbuf_1 in the RTL as the clock's root, kept from the flow's buffer removal by a placement hook, so that the tree on CLK has one sink and adds nothing: 6.66 uW in OpenSTA and 4.57 uW on transistors, and the CLK input fell from 0.086 uW to 0.032 uW.
+   - Buffers on the inputs only: 6.41 uW in OpenSTA and 4.45 uW on transistors. This is the design kept.
+
+   In the power bench the kept design draws 4.47 uW in the logic, with the output buffers of the analog top, and 0.043 uW at the CLK input (power bench on commit 5903de3, routed logic and extracted core on transistors, tt).

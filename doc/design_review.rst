@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of goldcrest-sar was read before any design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it by hand calculation and reported only faults that they could show with a failing case, so the figures in the failing cases are hand calculations, not simulations. A second reading of the corrected plan added R1 and R2. A review of the first whole circuit on transistors added R3 to R10, each with its failing case from a simulation. The table keeps each fault, the fix that the plan now carries, and the test or run that covers it. Where the covering part is not built yet, its key on the pending list (``signoff/pending``) is named instead.
+The plan of goldcrest-sar was read before any design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it by hand calculation and reported only faults that they could show with a failing case, so the figures in the failing cases are hand calculations, not simulations. A second reading of the corrected plan added R1 and R2. A review of the first whole circuit on transistors added R3 to R10, each with its failing case from a simulation, and a review of its power figure added R13. The table keeps each fault, the fix that the plan now carries, and the test or run that covers it. Where the covering part is not built yet, its key on the pending list (``signoff/pending``) is named instead.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,8 @@ The plan of goldcrest-sar was read before any design work by reviewers who had n
      - serious
      - The comparator core is drawn by ``layout/comparator.py``, checked in its own configuration (``signoff/comparator.toml``: DRC in KLayout and Magic, LVS, and its decision time), and every bench that holds the comparator simulates its extracted netlist.
      - ``signoff/comparator.toml`` with the planted layout fault ``crossed_latch_gates``. ``history``, ``noise`` and every whole-circuit row on the extracted core.
+   * - R13
+     - The power bench averaged the first two conversions after release, of which the first loads no DATA, and left out the charge that the CLK source delivers into the CLK pin, so its 11.95 uW at tt had no margin against the 12 uW stretch row. Counted over two steady conversions with the CLK input, the same design draws 12.16 uW, 6.84 uW of it in the logic and 0.121 uW at the CLK input, and misses the stretch row. Its logic drew 6.78 uW, with the 19 SAR flops clocked at every trial, a clock tree of clkbuf_4 with dummy loads, a delay cell on every port, and a hold delay cell for a removal check of ``armed`` against a SAR clock edge that the gate suppresses.
+     - serious
+     - The bench averages two steady conversions after the first DATA load, with a sine at the sample rate, fails a run in which any part's energy changes by more than 1 % between them, and prints each part with the CLK input apart. Each SAR decision pair is clocked at its own trial by a gate enabled from the SAR register, the synchronizer and the counter's upper bits run behind a gate that opens only as odd counts end, one clkbuf_1 is the clock's root, and only the inputs have port buffers. The removal check is left out and its recovery check stays. The logic now draws 4.47 uW and the whole circuit 9.71 uW at tt.
+     - ``power`` bench: rows ``power``, ``power_stretch``, ``power_total`` (10 uW at tt, every part counted) and ``decision_power``, with each part's closure (``power.closure_*_pct``) and TE against STROBE at the comparator's pins (``power.te_strobe_gap_pins_ns``) printed. Post-script tests for the parts, the closure, the TE lead and a missing load. ``flow`` bench rows, whose TE-to-STROBE gap is taken at sar_ctrl's ports.
