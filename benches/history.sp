@@ -235,9 +235,12 @@ let shift_te = shifts[1]
 let shift_skew = shifts[2]
 let trip_pos = trips[0]*1e3
 let trip_neg = trips[1]*1e3
+* nominal trip point, the mean of the two histories' trip points
+let trip_mv = (trip_pos + trip_neg)/2 + 1000*(failed gt 0)
 echo "ibias_ua = $&ibias_ua"
 echo "trip_after_pos_mv = $&trip_pos"
 echo "trip_after_neg_mv = $&trip_neg"
+echo "trip_mv = $&trip_mv"
 echo "shift_mv = $&shift"
 echo "strobe_to_valid_ns = $&strobe_to_valid"
 if sample < 0.5

@@ -125,6 +125,12 @@ foreach window 1 2
   echo "$&from $&tconv $&e_switch $&e_dac $&e_cmp $&e_bias $&e_preamp $&e_reference $&e_logic $&e_clock $&e_input" >> power.tsv
 end
 
+* print the bias cell's mean current over the two conversions
+let bias_to = start + 2 * tconv
+meas tran q_bias_all integ vddbias#branch from=$&start to=$&bias_to > /dev/null
+let bias_ua = -q_bias_all / (2 * tconv) * 1e6
+echo "bias_ua = $&bias_ua"
+
 * write each strobe with its delay to the VALID rise that follows it
 * The delay is written apart because echo keeps six digits, 100 ps late in a
 * run. The time by which TE falls ahead of STROBE rising at the comparator's

@@ -233,10 +233,11 @@ def transistor_table(run):
 
 def power_figures(run):
     names = ["switches_uw", "dac_drivers_uw", "comparator_uw", "bias_uw", "preamp_uw",
-             "reference_uw", "logic_uw", "total_uw"]
+             "reference_uw", "logic_uw", "clock_uw", "total_uw"]
     power = {name: run.figure("power", "tt", name) for name in names}
     power["analog_uw"] = power["switches_uw"] + power["dac_drivers_uw"] + power["comparator_uw"]
-    parts = power["analog_uw"] + power["bias_uw"] + power["preamp_uw"] + power["reference_uw"] + power["logic_uw"]
+    parts = (power["analog_uw"] + power["bias_uw"] + power["preamp_uw"] + power["reference_uw"] + power["logic_uw"]
+             + power["clock_uw"])
     if abs(parts - power["total_uw"]) > 1e-3 * power["total_uw"]:
         raise Missing(f"power/tt: shares add to {parts:.4g} uW, total_uw is {power['total_uw']:.4g} uW")
     return power
@@ -250,7 +251,8 @@ def power_table(run, power):
         ("Preamplifier", power["preamp_uw"], "uW", "VDDP"),
         ("Reference", power["reference_uw"], "uW", "VREF"),
         ("Logic with its clock tree and buffers", power["logic_uw"], "uW", "VDD, routed netlist"),
-        ("Total", power["total_uw"], "uW", "200 kS/s, near-Nyquist sine"),
+        ("CLK input", power["clock_uw"], "uW", "charge into the CLK pin"),
+        ("Total", power["total_uw"], "uW", "200 kS/s, two steady conversions"),
         ("Energy per conversion", power["total_uw"] / SAMPLE_RATE * 1e6, "pJ", "total / 200 kS/s"),
     ]
     body = [[label, "", fmt(value), "", unit, conditions, core] for label, value, unit, conditions in rows]
