@@ -112,8 +112,18 @@ The plan of goldcrest-sar was read before any design work by reviewers who had n
      - serious
      - The bias cell's output branch conducts only while TE is high: its gates are parted from pbias and lifted to about VDD by a MIM outside TE. XMB's diode connection opens on TE, and IBIAS holds the tail gate between windows. The preamp_off row counts VDDP and IBIAS.
      - ``preamp_off`` bench prints ``vddp_off_na``, ``ibias_off_na`` and their sum (row ``preamp_off``), the output branch's own current outside te (``bias_out_off_na``), and the tail current 10 ns into the next conversion's first te against its settled value (row ``tail_first_te``, 90 % to 150 % at every corner). The planted fault ``lift_cap_to_ground`` leaves the output on between windows, and the held gate then charges towards VDD, which ``tail_first_te`` catches.
+   * - R12
+     - With no mismatch the extracted core trips at -1.04 mV at tt, where the schematic core trips at -0.0003 mV. The latch's regeneration pairs sit side by side without dummies, the preamplifier's diode loads and cross-coupled loads are far from common-centroid, OUTP and OUTN reach equal capacitance only by compensation with unequal neighbours (CLKB among them), and the logic shares the tail mirror's VSS rung.
+     - serious
+     - Not fixed yet. The core is to be redrawn with every matched pair common-centroid with dummies, mirrored differential routes, EN, ENB and CLKB kept out from between them, and the logic on its own rung.
+     - ``history`` bench prints the nominal trip point (row ``trip_point``, ±0.1 mV at every corner), which is unmet and on the pending list with ``core_redraw``, ``core_rc_run`` and ``core_antenna``.
    * - R13
      - The power bench averaged the first two conversions after release, of which the first loads no DATA, and left out the charge that the CLK source delivers into the CLK pin, so its 11.95 uW at tt had no margin against the 12 uW stretch row. Counted over two steady conversions with the CLK input, the same design draws 12.16 uW, 6.84 uW of it in the logic and 0.121 uW at the CLK input, and misses the stretch row. Its logic drew 6.78 uW, with the 19 SAR flops clocked at every trial, a clock tree of clkbuf_4 with dummy loads, a delay cell on every port, and a hold delay cell for a removal check of ``armed`` against a SAR clock edge that the gate suppresses.
      - serious
      - The bench averages two steady conversions after the first DATA load, with a sine at the sample rate, fails a run in which any part's energy changes by more than 1 % between them, and prints each part with the CLK input apart. Each SAR decision pair is clocked at its own trial by a gate enabled from the SAR register, the synchronizer and the counter's upper bits run behind a gate that opens only as odd counts end, one clkbuf_1 is the clock's root, and only the inputs have port buffers. The removal check is left out and its recovery check stays. The logic now draws 4.47 uW and the whole circuit 9.71 uW at tt.
      - ``power`` bench: rows ``power``, ``power_stretch``, ``power_total`` (10 uW at tt, every part counted) and ``decision_power``, with each part's closure (``power.closure_*_pct``) and TE against STROBE at the comparator's pins (``power.te_strobe_gap_pins_ns``) printed. Post-script tests for the parts, the closure, the TE lead and a missing load. ``flow`` bench rows, whose TE-to-STROBE gap is taken at sar_ctrl's ports.
+   * - R14
+     - The CI run of ba388eb took 181 CPU minutes, near the 120-minute limit on a 2-core machine, and one history test failed now and then with no failed_checks line.
+     - moderate
+     - Not fixed yet.
+     - ``ci_cost``, ``history_test_flaky`` and ``sine_progress`` on the pending list.
