@@ -202,6 +202,9 @@ Static current in the preamplifier's reference
 
    What remains: the lift couples charge through the output devices into the floating IBIAS as TE falls, and the tail gate sits up to 18 mV high at 85 C until EN falls, while the latch decides. The lowering at the next TE takes the same charge back. Over the tracking pause the held gate moves by -3 to +9 mV (``preamp_off.hold_drift_mv``).
 
+Uncharged tail gate after a supply ramp
+   With the output branch gated, a supply ramp left IBIAS near 0 V until the first TE, because the lift MIM and the output gates follow VDD up and keep the branch off. The first conversion's windows then charged the 0.37 pF node by about 70 mV each, and its trials decided in up to 69 ns at slow_cold against the 5 ns of ``decision_levels`` (``signoff sim signoff/goldcrest.toml levels --corner slow_cold``, extracted core). An nfet_01v8_lvt now joins pout to pbias while the start-up kick is high, so the branch charges IBIAS towards VDD during the ramp and stops there, and the first TE's bias diode brings it down within a few ns. The same run then gave 4.52 ns, at a trial of a later conversion. Benches that start from an operating point at full supply need no such help, because there pout and IBIAS float to 0 V and VDD.
+
 Tail current read on the extracted core
    The extracted tail devices have no names. Reading the tail as the core's ground current less IBIAS gave 88.8 % at slow_cold, because the preamplifier's outputs fall during the first 20 ns of the window and their capacitance to ground returns current through the same pin. Trapezoidal integration also made the sensed currents ring from step to step. The bench now drives four copies of a tail unit from a unity copy of IBIAS, with Gear integration, and averages from 9.5 to 10.5 ns.
 
