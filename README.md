@@ -22,7 +22,7 @@ The input is sampled on the DAC top plates. Bit 9 is decided on the sampled inpu
 
 ## Results
 
-The figures below come from one run of `.ci/run` on commit 0bdf84d in a fresh clone with an empty HOME (`make test`, then `signoff run` of signoff/comparator.toml, signoff/crossings.toml and signoff/goldcrest.toml). signoff/comparator.toml and signoff/crossings.toml ended SIGNOFF PASS. signoff/goldcrest.toml missed only the new trip-point row, which is on the pending list, because the comparator core has not been redrawn yet. The comparator core (preamplifier, latch, enable gate, TE-stretch capacitor and the bias diode's switch) is drawn by `make layout` and simulated from its extracted netlist with coupling capacitances (parasitics "c"). Every other analog block is the schematic with junction areas and estimated wire loads, on the kit's device models, and the power bench runs the routed sar_ctrl on the kit's transistors. signoff labels these rows "schematic" because the top level is a schematic netlist, while each run's netlist holds the extracted core. Rows marked "model" come from the Python model, which the model bench characterises at each corner from the same netlists.
+The figures below come from one run of `.ci/run` on commit 0bdf84d in a fresh clone with an empty HOME (`make test`, then `signoff run` of signoff/comparator.toml, signoff/crossings.toml and signoff/goldcrest.toml). It took 42 min 42 s on 8 cores and 188 CPU minutes, and exited 0. signoff/comparator.toml and signoff/crossings.toml ended SIGNOFF PASS. signoff/goldcrest.toml ended SIGNOFF OPEN: it missed only the new trip-point row, which is on the pending list because the comparator core has not been redrawn yet, and its four planted faults took 502 s. The comparator core (preamplifier, latch, enable gate, TE-stretch capacitor and the bias diode's switch) is drawn by `make layout` and simulated from its extracted netlist with coupling capacitances (parasitics "c"). Every other analog block is the schematic with junction areas and estimated wire loads, on the kit's device models, and the power bench runs the routed sar_ctrl on the kit's transistors. signoff labels these rows "schematic" because the top level is a schematic netlist, while each run's netlist holds the extracted core. Rows marked "model" come from the Python model, which the model bench characterises at each corner from the same netlists.
 
 | figure | limit | source | tt | slow_cold | fast_hot | mismatch at tt |
 |---|---|---|---|---|---|---|
@@ -66,9 +66,9 @@ The figures below come from one run of `.ci/run` on commit 0bdf84d in a fresh cl
 | bootstrap stress margin below VDD + 0.1 V (V) | at least 0 | extracted core as load | 0.049 | 0.052 | 0.047 | |
 | bootstrap hold feedthrough (LSB) | 0.1 | extracted core as load | 0.0041 | 0.0041 | 0.0051 | |
 
-The logic and the flow run once, with no analog corner. The logic bench (4002 conversions, 1,979,870 checks in Verilator, and the Icarus reset test on the RTL and its gates) found 0 failures and 0 unknown outputs. Each SAR decision pair is clocked only at its own trial, and the free clock drives one buffer. The stock OpenROAD flow placed and routed sar_ctrl in 130 cells (1703 um² in a 5675 um² core) with 0 routing and antenna violations. OpenSTA on the routed design with a 5 % derate gives setup slack of 2.03 ns and 3.99 ns and hold slack of 0.75 ns and 0.23 ns at the flow's slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners. There, TE falls 0.10 ns and 0.04 ns before STROBE rises at sar_ctrl's ports (limit 0.5 ns), and DATA captures the SAR register 104 ns before its clear. At the comparator's pins in the power run at tt, TE falls 0.02 ns after STROBE rises at the latest strobe. The planted faults `startup_cap_to_ground`, `lift_cap_to_ground`, `armed_on_rising_edge` and `bridge_without_self_load` are each aimed at their rows, and `crossed_latch_gates` at LVS in signoff/comparator.toml.
+The logic and the flow run once, with no analog corner. The logic bench (4002 conversions, 1,979,870 checks in Verilator, and the Icarus reset test on the RTL and its gates) found 0 failures and 0 unknown outputs. Each SAR decision pair is clocked only at its own trial, and the free clock drives one buffer. The stock OpenROAD flow placed and routed sar_ctrl in 130 cells (1703 um² in a 5675 um² core) with 0 routing and antenna violations. OpenSTA on the routed design with a 5 % derate gives setup slack of 2.03 ns and 3.99 ns and hold slack of 0.75 ns and 0.23 ns at the flow's slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners. There, TE falls 0.10 ns and 0.04 ns before STROBE rises at sar_ctrl's ports (limit 0.5 ns), and DATA captures the SAR register 104 ns before its clear. At the comparator's pins in the power run at tt, TE falls 0.02 ns after STROBE rises at the latest strobe. The planted faults `startup_cap_to_ground`, `lift_cap_to_ground`, `armed_on_rising_edge` and `bridge_without_self_load` were each caught by their rows in that run, and `crossed_latch_gates` by LVS in signoff/comparator.toml.
 
-Each ngspice run uses one core. The bench costs of the earlier run on 17b0cdb (175 CPU minutes in all) were 36.5 min for levels, 28.1 min for history, 19.9 min for power, 18.1 min for the model and 6.3 min for sine. This change adds the preamp_off bench at the three plain corners, the fault `lift_cap_to_ground` and about 3 minutes of power bench, so CI is still above the 150 CPU-minute aim, which stands on the pending list (``ci_cost``).
+Each ngspice run uses one core. The bench costs of the earlier run on 17b0cdb (175 CPU minutes in all) were 36.5 min for levels, 28.1 min for history, 19.9 min for power, 18.1 min for the model and 6.3 min for sine. This change adds the preamp_off bench at the three plain corners, the fault `lift_cap_to_ground` and about 3 minutes of power bench, and this run took 188 CPU minutes, above the 150 CPU-minute aim, which stands on the pending list (`ci_cost`).
 
 The drawn core (signoff/comparator.toml, same run) has zero DRC errors in KLayout and Magic, matches its schematic in LVS, and decides its two core_decision inputs within 5 ns. The block benches at the crossing corners in signoff/crossings.toml all passed in that run. `make crossings` and `make mismatch` were last run on commit 8c37c05, before the bias output was gated, and were not run again. doc/design_notes.rst lists those runs and the model's own trials.
 
