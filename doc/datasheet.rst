@@ -132,7 +132,7 @@ The control counts cycles 0 to 23 of CLK. One conversion takes 24 cycles (5.0 us
    * - 0 to 12
      - high, 2.7 us of tracking
      - off, preamplifier outputs shorted
-     - DAC returns to its start state and DATA loads at the rising edge of cycle 0. DONE rises at the falling edge of cycle 0 and falls at the falling edge of cycle 12.
+     - DATA loads at the rising edge of cycle 0. The DAC returns to its start state at the falling edge of cycle 0, while the switches are on. DONE rises at the falling edge of cycle 0 and falls at the falling edge of cycle 12.
    * - 13
      - falls at the rising edge that starts cycle 13, which is the sampling instant
      - TE high in the low half
@@ -277,7 +277,7 @@ Integration
 Input source
 ~~~~~~~~~~~~
 
-Every transistor figure was simulated with each input driven through 1 kohm, and that is the source impedance for which the converter is specified. Each input must charge its top plate array (about 1.3 pF) through the source and the sampling switch during the 2.7 us of tracking. As a first-order estimate that was not simulated, a full-scale step settles to 0.5 LSB when (R_source + R_on) C is below 2.7 us / ln(2^11), about 355 ns, which allows a source of up to about 250 kohm. Near that value the source and the array also form a low-pass filter with its pole near 450 kHz, which attenuates a 100 kHz input by about 2.5 %. If your source is higher than a few kohm, buffer it or add a capacitor at the pin that is large against 1.3 pF.
+Every transistor figure was simulated with each input driven through 1 kohm, and that is the source impedance for which the converter is specified. Each input must charge its top plate array (about 1.3 pF) through the source and the sampling switch during the 2.7 us of tracking. At the falling edge of cycle 0 the array's return to its start state kicks each input through the closed switch, so your source or the capacitor at the pin must take that step of charge at the start of tracking. As a first-order estimate that was not simulated, a full-scale step settles to 0.5 LSB when (R_source + R_on) C is below 2.7 us / ln(2^11), about 355 ns, which allows a source of up to about 250 kohm. Near that value the source and the array also form a low-pass filter with its pole near 450 kHz, which attenuates a 100 kHz input by about 2.5 %. If your source is higher than a few kohm, buffer it or add a capacitor at the pin that is large against 1.3 pF.
 
 Reference and decoupling
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -63,7 +63,7 @@ The figures below come from one run of `.ci/run` on commit 0bdf84d in a fresh cl
 | LSB-array weight error (%) | ±0.5 | extracted core as load | -0.006 | +0.007 | -0.141 | |
 | largest half settling to 0.25 LSB (ns) | 20 | extracted core as load | 3.75 | 7.29 | 2.47 | |
 | bootstrap Ron, 0.4 V to 1.4 V (ohm) | 200 | extracted core as load | 110.3 | 123.3 (172.1 at 85 C) | 116.0 | |
-| bootstrap stress margin below VDD + 0.1 V (V) | at least 0 | extracted core as load | 0.049 | 0.052 | 0.047 | |
+| bootstrap stress margin below VDD + 0.1 V, switch pair on a fixed top-plate load (V). Not met in the converter, where the DAC's return to its start state at the falling edge of cycle 0, with the switches on, drives XMSWITCH's gate-to-drain voltage beyond VDD + 0.1 V once a conversion | at least 0 | extracted core as load | 0.049 | 0.052 | 0.047 | |
 | bootstrap hold feedthrough (LSB) | 0.1 | extracted core as load | 0.0041 | 0.0041 | 0.0051 | |
 
 The logic and the flow run once, with no analog corner. The logic bench (4002 conversions, 1,979,870 checks in Verilator, and the Icarus reset test on the RTL and its gates) found 0 failures and 0 unknown outputs. Each SAR decision pair is clocked only at its own trial, and the free clock drives one buffer. The stock OpenROAD flow placed and routed sar_ctrl in 130 cells (1703 um² in a 5675 um² core) with 0 routing and antenna violations. OpenSTA on the routed design with a 5 % derate gives setup slack of 2.03 ns and 3.99 ns and hold slack of 0.75 ns and 0.23 ns at the flow's slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners. There, TE falls 0.10 ns and 0.04 ns before STROBE rises at sar_ctrl's ports (limit 0.5 ns), and DATA captures the SAR register 104 ns before its clear. At the comparator's pins in the power run at tt, TE falls 0.02 ns after STROBE rises at the latest strobe. The planted faults `startup_cap_to_ground`, `lift_cap_to_ground`, `armed_on_rising_edge` and `bridge_without_self_load` were each caught by their rows in that run, and `crossed_latch_gates` by LVS in signoff/comparator.toml.
