@@ -81,7 +81,7 @@ The plan of goldcrest-sar was read before any design work by reviewers who had n
      - At fast_hot the bootstrap's worst terminal voltage reached 2.057 V in edge bumps of tens of ps on SAMPLED and GATELOW, above the kit's 1.95 V rating for 1.8 V devices, which the bench's rule of VDD + 0.1 V allowed.
      - minor
      - The rule stays VDD + 0.1 V gate to channel and drain to source, because the supply range alone already puts up to 1.98 V across every 1.8 V gate in the converter and its logic. On the bootstrap bench, whose top plates sit on a fixed load, the switch keeps every terminal within 0.11 mV of VDD between edges and its bumps at most 54 mV above it (2.033 V at fast_hot). In the converter the DAC's return to its start state at the falling edge of cycle 0, with the switches on, takes XMSWITCH's gate-to-drain voltage beyond VDD + 0.1 V once a conversion, which fails this rule.
-     - ``bootstrap`` bench (row ``bootstrap_stress``), which also prints ``steady_beyond_vdd_v``, ``bump_beyond_vdd_v`` and ``bump_half_width_ps`` at every corner.
+     - ``bootstrap`` bench (row ``bootstrap_stress``), which also prints ``steady_beyond_vdd_v``, ``bump_beyond_vdd_v`` and ``bump_half_width_ps`` at every corner. The converter's case has no bench yet (``bootstrap_stress_converter`` on the pending list).
    * - R6
      - The comparator benches were fed an ideal 0.5 uA at every corner, while the bias cell gives about 0.27 uA at slow_cold once the resistor's temperature coefficient, which ngspice drops for res_xhigh_po, is put back. The preamplifier gain then fell to 4.24 at slow_cold and 4.20 at sf, -40 C, 1.62 V, against a minimum of 4.
      - serious
